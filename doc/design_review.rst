@@ -5,8 +5,11 @@ The plan was read by reviewers who had no part in it, with only the
 requirements and the plan in hand. They worked concrete cases through it by
 hand and with ideal-loop difference equations and reported the faults they
 could show. A second reading of the plan and the specification added cases
-C1 to C4. The table keeps each finding, the fix in the design and the run or
-test that covers it.
+C1 to C4. A review of the first cut (its netlists, benches, scripts and RTL,
+a profile of the conversion deck and a whole CI run) added R9 to R17. The
+table keeps each finding, the fix in the design and the run or test that
+covers it. Where a finding is still open, the fix column says so and names
+what was tried.
 
 .. list-table::
    :header-rows: 1
@@ -85,6 +88,81 @@ test that covers it.
      - low
      - Usable range stated as +-0.9 FS (+-0.45 V) in the README.
      - ``model/ideal_loop.py`` prints the codes at +-0.9 FS.
+   * - R9
+     - Every 'timestep too small' of the first cut lands near one of the
+       comparator's events, at the rise of phi2 or at the falling clock, and
+       a full conversion with a looser solver setting flips the comparator's
+       SR latch after its decision.
+     - high
+     - Open. The stalls were traced to a single time step that fails and
+       from which no shorter retry recovers (Design failures, one failed
+       step ends the run). A self-timed clock generator with a comparator
+       latch deaf to its reset, pad and package models on the pins, defined
+       off-slice nodes and a 1 ns co-simulation delay were built and run,
+       and none was kept (Design failures, second pass on the converter).
+     - Every conversion and pd_release run of CI completes; a count of
+       latch changes outside the evaluation window, 0 in every run; a sweep
+       of DC inputs at tt and slow_cold. None of these is in place yet.
+   * - R10
+     - One conversion deck costs 885 to 1070 CPU s against 3 minutes
+       planned, and CI takes about an hour on 8 cores.
+     - high
+     - Open. Merging the edge clusters into one self-timed burst a clock
+       edge gave 214 time points a cycle against 206. Together with the pin
+       models and off-slice pulls it cut the Newton iterations of the first
+       20 us by about 17%, and it was not kept.
+     - README run-time table; a whole CI run timed in a clean clone.
+   * - R11
+     - rst, chop and sl_en change 0.3 ns after the rising clock while phi2
+       still holds Cs1 on the summing node.
+     - medium
+     - Open. Changing chop at the start of phi1 while int2 and the summer
+       load v1 lost about 5% of v1 a cycle (Design failures, chop at the
+       start of phi1).
+     - A saved window showing no step of v1 when Cs1 is released.
+   * - R12
+     - Opening a slice's sources kicks ib1 and vbn, and v1's common mode
+       falls to 0.375 V when three slices switch off.
+     - medium
+     - Open.
+     - Steps of ib1 and vbn at cycle 76; dc_code at every corner.
+   * - R13
+     - Off slices leave about 14 nodes each to leakage while their
+       choppers toggle.
+     - medium
+     - Open. Static choppers and pulls to the rails cost 3.4 dB of
+       one-slice gain at 85 C; pulls to bias lines kept the gain
+       (Design failures, off-slice pulls). Not in the design yet, because the converter runs
+       with it were not completed.
+     - Conversions at every corner; the off-slice nodes of one conversion.
+   * - R14
+     - ota1_loop, ota2_loop and noise take vcmi and the slice bias from
+       ideal sources.
+     - medium
+     - Open.
+     - The loop and noise rows with the bias block in place.
+   * - R15
+     - The input and reference pins see 1 kOhm or 50 Ohm and about 10 fF,
+       without decoupling or package.
+     - medium
+     - Open. A reference network with board decoupling, package and 5 pF on
+       chip was built and run (Design failures, reference behind 50 Ohm)
+       and is not in the decks.
+     - dc_code at every corner with real pins; the reference droop.
+   * - R16
+     - The strobe kicks the floating summer; the summer's phi1 switches open
+       4 ns into the evaluation.
+     - low
+     - Open.
+     - Conversions at 0 FS; a comparator case at an exact tie.
+   * - R17
+     - v1_residue is read while reset is still closed; ota1_loop can reuse a
+       stale crossing; power_uw leaves out the logic; supply_ramp makes pd_b
+       on the wrong supply; ``make sim`` runs seven conversions.
+     - low
+     - Open.
+     - Tests of the measurement code; the README's power table; supply_ramp
+       with both supply orders.
    * - C1
      - The PMOS load sources of each slice sit outside the folding-node
        chopper, so their mismatch and flicker noise reach the code unchopped.

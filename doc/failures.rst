@@ -2,7 +2,10 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was designed, with its cause
-and the fix now in the design.
+and the fix now in the design. The second pass on the converter's run time and
+stalls comes last. Its figures are from the schematic, from conversion decks
+that ``signoff sim`` wrote and ngspice ran outside the sign-off, with the
+changes named in each entry.
 
 First integrator
 ----------------
@@ -115,3 +118,76 @@ Conversion deck CPU time and transient stalls
   fourteen so far (mismatch sample 1, at the input node, which stays on the
   pending list). Going back to reltol 1e-4 with trtol 1 took over 37 CPU
   minutes a deck on eight busy cores, too long for CI.
+
+Second pass on the converter
+----------------------------
+
+One failed step ends the run
+  Every 'timestep too small' seen in this pass has one signature. The step is
+  cut by eight down to the minimum, and the last retry is reported at
+  2.5e-20 s, with no cause or with a node (vinp) that has no event of its
+  own at that instant. A deck that stopped 0.3 ns into a rising clock edge at
+  10.1003 us stopped at the same instant, after the same 852 event backups,
+  with itl4 raised from 10 to 100, so no iteration limit is involved. The
+  same deck ran on when a bench source forced a breakpoint every 50 ps from
+  that instant. One step that is too long fails, and no shorter retry from
+  there converges. Stops came 0.3 ns into clock edges and also 10 to 16 ns
+  before one, in 12 of 23 conversion and pd_release runs of the variants
+  below, and in a deck without the logic co-simulation. There is no fix in
+  the design yet.
+
+Tighter tolerance
+  gear at reltol 1e-4 took 75,602 Newton iterations for the first 20 us of
+  the conversion deck at tt, +0.7 FS, against 36,319 at reltol 1e-3 with the
+  same circuit. Whole CI runs would take about twice as long.
+
+Co-simulation delay of 10 ps
+  d_cosim cuts the time step back to a third of its output delay after an
+  input change whenever the step that holds the change is longer than the
+  delay. With 10 ps nearly every logic change forced such a cut. Three
+  conversion decks of the self-timed variant below that stopped with 10 ps
+  (tt at +0.7 FS at 100.1 us, and two more) completed with 1 ns, and two
+  others still stopped. With the first cut's clock generator, 1 ns made the
+  tt, 0 FS deck stop at 3.1 us, a deck that completes with 10 ps, so the
+  decks keep 10 ps.
+
+Self-timed clock phases
+  A clock generator in which phi2 waits for the comparator's ready signal
+  and each edge waits for the phase it must follow turned the 15 edge
+  clusters of a cycle into one burst a clock edge. It gave 214 accepted time
+  points a cycle against 206, because every gate of the chain still takes its
+  own steps of about 25 ps. With the pin models below in the same decks the
+  Newton iterations of the first 20 us fell from 41,012 to about 34,000 (the
+  off-slice pulls below were in those decks too). The
+  generator was not kept, because its codes were wrong (next two entries).
+
+Chop at the start of phi1
+  With the logic clocked by the rise of phi1e, chop flipped while int2 and
+  the summer loaded v1 and the first OTA's input error was 13 to 40 mV. The
+  chopper then swaps unequal gate charges between the summing nodes, and v1
+  lost about 5% of its value at every rising clock. Codes at +0.7 FS were
+  7750 and 7752 at tt and 7784 at fast_hot, against 7718. With chop held low
+  in the same deck, v1 kept its value within 0.5 mV across those edges. Fix:
+  none in the design yet. chop must change while the first OTA is settled.
+
+Delay cell in the phase path
+  A delay cell between each early phase and its late phase (0.63 ns of lead
+  at tt) gave code 7044 at tt, +0.7 FS. The cause was not traced.
+
+Off-slice pulls
+  Static choppers for slices 1 to 3 and pulls of their tail and cascode
+  sources to the rails put the off cascodes at zero gate drive with the full
+  output voltage across them. Their leakage took the one-slice gain to
+  58.3 dB at tt, 85 C, against 61.7 dB (ota1_loop). Pulling the cascode
+  sources to vbn and vbcn instead gave 61.7 dB at tt and 61.1 dB at
+  fast_hot, 85 C. Not in the design yet, because its conversion runs did
+  not complete.
+
+Reference behind 50 Ohm
+  5 pF of on-chip reference decoupling behind the bench's 50 Ohm source
+  recovers from each DAC charge with a 250 ns time constant, and gave code
+  7908 at tt, +0.7 FS. With the reference as a 1 Ohm buffer and 100 nF on
+  the board behind a package of 0.3 Ohm and 1.5 nH and a 1 pF pad, the first
+  cut's clock generator gave 7716 at tt, 7738 at fast_hot at +0.7 FS, and 74
+  at slow_cold, 0 FS. That last miss was not traced, and the pin models are
+  not in the decks yet.
