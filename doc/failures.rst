@@ -138,8 +138,9 @@ One failed step ends the run
 
 Tighter tolerance
   gear at reltol 1e-4 took 75,602 Newton iterations for the first 20 us of
-  the conversion deck at tt, +0.7 FS, against 36,319 at reltol 1e-3 with the
-  same circuit. Whole CI runs would take about twice as long.
+  the self-timed variant's conversion deck at tt, +0.7 FS, against 36,319 at
+  reltol 1e-3. A whole CI run would take about twice as long, over the two
+  hours that CI is given.
 
 Co-simulation delay of 10 ps
   d_cosim cuts the time step back to a third of its output delay after an
