@@ -157,23 +157,25 @@ Self-timed clock phases
   and each edge waits for the phase it must follow turned the 15 edge
   clusters of a cycle into one burst a clock edge. It gave 214 accepted time
   points a cycle against 206, because every gate of the chain still takes its
-  own steps of about 25 ps. With the pin models below in the same decks the
-  Newton iterations of the first 20 us fell from 41,012 to about 34,000 (the
-  off-slice pulls below were in those decks too). The
-  generator was not kept, because its codes were wrong (next two entries).
+  own steps of about 25 ps. With the pin models and off-slice pulls below
+  in the same decks, the Newton iterations of the first 20 us fell from
+  41,012 to about 34,000. The generator was not kept, because its codes were
+  wrong (next two entries).
 
 Chop at the start of phi1
   With the logic clocked by the rise of phi1e, chop flipped while int2 and
   the summer loaded v1 and the first OTA's input error was 13 to 40 mV. The
   chopper then swaps unequal gate charges between the summing nodes, and v1
   lost about 5% of its value at every rising clock. Codes at +0.7 FS were
-  7750 and 7752 at tt and 7784 at fast_hot, against 7718. With chop held low
-  in the same deck, v1 kept its value within 0.5 mV across those edges. Fix:
-  none in the design yet. chop must change while the first OTA is settled.
+  7750 and 7752 at tt against 7718. With chop held low in the same deck, v1
+  kept its value within 0.5 mV across those edges. Fix: none in the design
+  yet. chop must change while the first OTA is settled.
 
 Delay cell in the phase path
   A delay cell between each early phase and its late phase (0.63 ns of lead
-  at tt) gave code 7044 at tt, +0.7 FS. The cause was not traced.
+  at tt instead of 0.19 ns) did not mend the codes: 7044 at tt and 7784 at
+  fast_hot, +0.7 FS, with chop still flipping at the start of phi1. The
+  cause of the larger error at tt was not traced.
 
 Off-slice pulls
   Static choppers for slices 1 to 3 and pulls of their tail and cascode
