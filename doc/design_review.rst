@@ -131,9 +131,9 @@ what was tried.
        choppers toggle.
      - medium
      - Open. Static choppers and pulls to the rails cost 3.4 dB of
-       one-slice gain at 85 C; pulls to bias lines kept the gain
-       (Design failures, off-slice pulls). Not in the design yet, because the converter runs
-       with it were not completed.
+       one-slice gain at 85 C; pulls to bias lines kept the gain (Design
+       failures, off-slice pulls). Not in the design yet, because the
+       converter runs with it were not completed.
      - Conversions at every corner; the off-slice nodes of one conversion.
    * - R14
      - ota1_loop, ota2_loop and noise take vcmi and the slice bias from

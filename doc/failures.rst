@@ -130,8 +130,8 @@ One failed step ends the run
   10.1003 us stopped at the same instant, after the same 852 event backups,
   with itl4 raised from 10 to 100, so no iteration limit is involved. The
   same deck ran on when a bench source forced a breakpoint every 50 ps from
-  that instant. One step that is too long fails, and no shorter retry from
-  there converges. Stops came 0.3 ns into clock edges and also 10 to 16 ns
+  that instant. In that deck one step that is too long fails, and no
+  shorter retry from there converges. Stops came 0.3 ns into clock edges and also 10 to 16 ns
   before one, in 12 of 23 conversion and pd_release runs of the variants
   below, and in a deck without the logic co-simulation. There is no fix in
   the design yet.

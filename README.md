@@ -116,7 +116,7 @@ The test command is `make check`.
 
 ## Run times
 
-One conversion deck at tt takes 17.8 CPU minutes in ngspice on one thread (+0.7 FS, 165 clock cycles of transient with the logic co-simulated, measured with seven decks running side by side on 8 cores), and the -0.7 FS deck, which holds two conversions, 35 minutes. That is six times the plan's budget of 3 minutes a deck. The PSP devices cost about 5 ms an iteration for the whole circuit, and the clock edges set most of the time points. A whole CI run therefore takes about an hour on 8 cores, against the 30 minutes it aims at.
+One conversion deck at tt takes 17.8 CPU minutes in ngspice on one thread (+0.7 FS, 165 clock cycles of transient with the logic co-simulated, measured with seven decks running side by side on 8 cores), and the -0.7 FS deck, which holds two conversions, 35 minutes. That is six times the plan's budget of 3 minutes a deck. The PSP devices cost about 5 ms an iteration for the whole circuit, and the clock edges set most of the time points. A whole CI run therefore takes about an hour on 8 cores, against the 30 minutes it aims at: the last one, `bash .ci/run` in a clean clone with these decks, took 58.6 minutes of wall time and 384 CPU minutes.
 
 A profile of the first 20 us of that deck (ngspice on the deck that `signoff sim` writes, schematic) counts 206 accepted time points a cycle and 41,012 Newton iterations in all, with about four points in five in the 18 ns that follow each clock edge. A stop on 'timestep too small' that was traced step by step came from one time step that failed to converge and from which no shorter retry recovered. A self-timed clock generator, pin and package models, defined off-slice nodes, a longer co-simulation delay and a tighter reltol were tried against both problems, and none is in the design. Their figures and failures are in the design failures document, under its second pass on the converter.
 
