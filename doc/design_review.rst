@@ -96,13 +96,17 @@ what was tried.
      - high
      - Open. The stalls were traced to a single time step that fails and
        from which no shorter retry recovers (Design failures, one failed
-       step ends the run). A self-timed clock generator with a comparator
-       latch deaf to its reset, pad and package models on the pins, defined
-       off-slice nodes and a 1 ns co-simulation delay were built and run,
-       and none was kept (Design failures, second pass on the converter).
-     - Every conversion and pd_release run of CI completes; a count of
-       latch changes outside the evaluation window, 0 in every run; a sweep
-       of DC inputs at tt and slow_cold. None of these is in place yet.
+       step ends the run); in the one stop examined with ngspice's debug
+       output that step left the whole solution NaN, and every retry
+       started from it (Design failures, the solution turns to NaN). A
+       self-timed and a compressed clock generator, a comparator latch deaf
+       to its reset, pad and package models on the pins, defined off-slice
+       nodes and a 1 ns co-simulation delay were built and run, and none
+       was kept (Design failures, second and third passes).
+     - Every conversion and pd_release run of CI completes (not yet); the
+       conversion bench prints latch_flips, the changes of the latched bit
+       outside strobe-to-reset; ``make sweep`` converts seven DC inputs at
+       tt and slow_cold into the DC input sweep document.
    * - R10
      - One conversion deck costs 885 to 1070 CPU s against 3 minutes
        planned, and CI takes about an hour on 8 cores.
@@ -110,7 +114,9 @@ what was tried.
      - Open. Merging the edge clusters into one self-timed burst a clock
        edge gave 214 time points a cycle against 206. Together with the pin
        models and off-slice pulls it cut the Newton iterations of the first
-       20 us by about 17%, and it was not kept.
+       20 us by about 17%, and it was not kept. Ideal clock phases cut the
+       iterations by 29%, but a compressed transistor generator by only 4%
+       (Design failures, third pass).
      - README run-time table; a whole CI run timed in a clean clone.
    * - R11
      - rst, chop and sl_en change 0.3 ns after the rising clock while phi2
@@ -160,7 +166,10 @@ what was tried.
        stale crossing; power_uw leaves out the logic; supply_ramp makes pd_b
        on the wrong supply; ``make sim`` runs seven conversions.
      - low
-     - Open.
+     - Partly. v1_residue is read in the phi1 half of cycle 2, after the
+       reset is released and before the first integration; ``make sim``
+       runs with ``--samples 0``. The ota1_loop crossings, the logic's
+       power and supply_ramp's pd_b are open.
      - Tests of the measurement code; the README's power table; supply_ramp
        with both supply orders.
    * - C1

@@ -128,13 +128,14 @@ One failed step ends the run
   2.5e-20 s, with no cause or with a node (vinp) that has no event of its
   own at that instant. A deck that stopped 0.3 ns into a rising clock edge at
   10.1003 us stopped at the same instant, after the same 852 event backups,
-  with itl4 raised from 10 to 100, so no iteration limit is involved. The
-  same deck ran on when a bench source forced a breakpoint every 50 ps from
-  that instant. In that deck one step that is too long fails, and no
-  shorter retry from there converges. Stops came 0.3 ns into clock edges and also 10 to 16 ns
-  before one, in 12 of 23 conversion and pd_release runs of the variants
-  below, and in a deck without the logic co-simulation. There is no fix in
-  the design yet.
+  with itl4 raised from 10 to 100; itl4 turned out to have no effect in
+  these decks at all (third pass, below), so that run showed nothing about
+  an iteration limit. The same deck ran on when a bench source forced a
+  breakpoint every 50 ps from that instant. In that deck one step that is
+  too long fails, and no shorter retry from there converges. Stops came
+  0.3 ns into clock edges and also 10 to 16 ns before one, in 12 of 23
+  conversion and pd_release runs of the variants below, and in a deck
+  without the logic co-simulation. There is no fix in the design yet.
 
 Tighter tolerance
   gear at reltol 1e-4 took 75,602 Newton iterations for the first 20 us of
@@ -194,3 +195,78 @@ Reference behind 50 Ohm
   cut's clock generator gave 7716 at tt, 7738 at fast_hot at +0.7 FS, and 74
   at slow_cold, 0 FS. That last miss was not traced, and the pin models are
   not in the decks yet.
+
+Third pass on the converter
+---------------------------
+
+Profiles in this pass are ngspice runs by hand of decks that `signoff sim`
+wrote, on the schematic, counting Newton iterations (ngspice's rusage),
+since the CPU seconds of one deck moved by 40% with the machine's load. The
+"replayed" decks drive ctl_rst, ctl_chop and ctl_sl_en from PWL sources with
+the logic's edges instead of the co-simulated logic, and start the
+conversion at cycle 4.
+
+The iteration limit is not in effect
+  itl4 at 5, 20 and 50 gave the same 41,009 Newton iterations, 8,226 time
+  points and 2,176 rejected points for the first 20 us of the +0.7 FS
+  conversion deck at tt. No Newton attempt in these decks ends on itl4.
+
+The solution turns to NaN
+  The compressed clock generator below stopped at tt, +0.7 FS, at
+  42.1003 us, 0.3 ns into a rising clock edge. Rerun with ngspice's debug
+  output, every retry of that step reported node vinp as NaN. vinp is the
+  first node that the convergence test checks, and the whole solution is
+  NaN: one step leaves a NaN iterate, and each shorter retry starts from it,
+  because ngspice evaluates OSDI devices (the kit's PSP 103 and R3 models)
+  at the last iterate, without the prediction and limiting of its built-in
+  models, and PSP 103 has no limiting of its own. Since a runaway solution
+  names vinp first, the "trouble with node vinp" of the mismatch run need
+  not point at the input pins. One kit NMOS
+  and an rppd resistor stayed finite at DC with 1e4 V of either sign and
+  1e5 V positive on drain, gate or bulk, so the NaN comes from a Newton step
+  that runs away further than that, not from one bias point. Fix: none yet; the step that runs away has
+  not been located.
+
+Where the iterations go
+  One conversion cycle at tt (cycle 20, +0.7 FS, replayed deck, iterations
+  logged at every accepted point) took 1,338 Newton iterations: 483 in the
+  12 ns after the rising clock, 711 in the 15 ns after the falling clock,
+  and 144 in the rest of the cycle. At the edges an attempt takes 4 to 7
+  iterations against 2 to 3 in quiet stretches, and by estimate about 45% of
+  all iterations go to attempts that are rejected. With slices 1 to 3 off from
+  cycle 6 the same 20 us took 39,082 iterations against 38,815 with all
+  four on, so the one-slice half costs no more.
+
+The co-simulation costs little
+  Run side by side, the same 20 us took 95 s with Icarus, 93 s with the
+  logic compiled by Verilator (vlnggen) and 91 s with the control lines
+  replayed and no logic at all. An earlier pair of runs at different load
+  showed 131 s against 100 s. The decks keep Icarus.
+
+Ideal clock phases
+  With the clock generator replaced by ideal pulse sources at the same edge
+  times, the first 20 us of the replayed deck took 27,559 iterations
+  against 38,815, 29% fewer. With the ideal edges moved next to the clock
+  edges (phi2 falling 0.75 ns and phi1 rising 1.25 ns after the rising
+  clock crosses mid-supply, the strobe 1 ns and phi2 3.5 ns after the
+  falling clock) and chop moved to the falling clock, 21,207; with phi2
+  falling 4.1 ns after the rising clock, phi1 rising 0.4 ns later and chop
+  unchanged, 22,345. Ideal
+  sources put a breakpoint at each edge, which on-chip edges do not have,
+  so these are bounds, not designs.
+
+Compressed clock generator
+  A generator whose phase families wait for each other's driven lines
+  through a delay gate, with one delay of two RC units for the comparator
+  before phi2 and for the first OTA to settle a chop edge before phi2
+  opens (phi2 moves about 5 ns after each clock edge at tt), and the strobe
+  after phi1 falls. clockgen_phases
+  gave gaps of 0.39 to 0.78 ns, early-phase leads of 0.39 to 0.66 ns and
+  2.9 to 5.8 ns from strobe to phi2 over the three corners. The first 20 us
+  at tt took 39,342 iterations against 41,009 and 190 time points a cycle
+  against 206, because each of its four edge bursts still costs 230 to 320
+  iterations. Its conversions gave the ideal code at slow_cold and fast_hot
+  at 0 and +-0.7 FS (-7720 at fast_hot, -0.7 FS) and at tt at 0 FS, but the
+  tt, +0.7 FS run, which is also the first code of the -0.7 FS deck,
+  stopped at 42.1003 us (above). Not kept, because dc_code_typical would
+  be lost with it.

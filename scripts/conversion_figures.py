@@ -81,6 +81,66 @@ def slicing_ratio(average, four_slices):
     return average / four_slices
 
 
+def read_latch(text):
+    """Rows of time, latched bit, strobe and reset from the deck's wrdata (each vector after its own time column)."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if len(fields) != 6:
+                raise ValueError
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise SummaryError(f"latch record line {number} not understood: {line!r}") from None
+        rows.append((values[0], values[1], values[3], values[5]))
+    if len(rows) < 2:
+        raise SummaryError("latch record holds no waveform")
+    return rows
+
+
+def crossings(times, values, level, rising=None):
+    """Times where the waveform crosses level, interpolated; rising True or False keeps one direction."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if (v0 < level) != (v1 < level):
+            if rising is None or rising == (v1 > v0):
+                found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return found
+
+
+def latch_flips(rows, vdd, t_from=None, t_to=None):
+    """Changes of the latched bit outside the comparator's evaluation windows.
+
+    A window opens where the strobe (clkc) rises and closes where the reset
+    (strobe_b) next rises. Only changes from t_from to t_to count (default:
+    from the first strobe to the end of the record).
+    """
+    times = [row[0] for row in rows]
+    level = vdd / 2
+    strobes = crossings(times, [row[2] for row in rows], level, rising=True)
+    resets = crossings(times, [row[3] for row in rows], level, rising=True)
+    if not strobes:
+        raise SummaryError("latch record holds no strobe")
+    windows = []
+    for start in strobes:
+        ends = [t for t in resets if t > start]
+        windows.append((start, ends[0] if ends else float("inf")))
+    t_from = strobes[0] if t_from is None else t_from
+    t_to = times[-1] if t_to is None else t_to
+    changes = [t for t in crossings(times, [row[1] for row in rows], level) if t_from < t <= t_to]
+    return sum(not any(start <= t <= end for start, end in windows) for t in changes)
+
+
+def conversion_latch_flips(summary, latch):
+    """Latch flips from the start of the first conversion (150 cycles before its valid) to the last valid,
+    so that the supply ramp and the wait before it do not count."""
+    header, codes = read_summary(summary)
+    t_from = codes[0]["t_valid"] - 150 * header["period"]
+    return latch_flips(read_latch(latch), header["vdd"], t_from, codes[-1]["t_valid"])
+
+
 def figures(text):
     header, codes = read_summary(text)
     vin_fs, vref, fs, vdd = header["vin_fs"], header["vref"], header["fs"], header["vdd"]
@@ -112,8 +172,10 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     path = pathlib.Path(argv[0]) if argv else folder / "conversion_summary.txt"
+    latch = pathlib.Path(argv[1]) if len(argv) > 1 else folder / "latch.txt"
     try:
         results = figures(path.read_text())
+        results["latch_flips"] = conversion_latch_flips(path.read_text(), latch.read_text())
     except (OSError, SummaryError) as error:
         print(f"conversion figures: {error}", file=sys.stderr)
         return 1

@@ -95,3 +95,65 @@ def test_missing_or_garbled_summary_fails(damage, tmp_path):
 
 def test_missing_file_fails(tmp_path):
     assert cf.main([str(tmp_path / "absent.txt")]) == 1
+
+
+def latch_rows(changes, strobes=(10, 20, 30), resets=(15, 25, 35), vdd=1.2, end=40):
+    """Rows as read_latch returns them: a bit that toggles at each change, clkc high from each
+    strobe for 3 units, strobe_b high from each reset for 2 units, sampled every 0.5 units."""
+    rows = []
+    for step in range(int(end / 0.5) + 1):
+        t = step * 0.5
+        bit = sum(t > c for c in changes) % 2
+        clkc = any(s < t <= s + 3 for s in strobes)
+        reset = any(r < t <= r + 2 for r in resets)
+        rows.append((t, bit * vdd, clkc * vdd, reset * vdd))
+    return rows
+
+
+def test_latch_flips_counts_changes_after_reset_only():
+    # inside the windows 10-15 and 20-25, outside at 17.2 and 26.2
+    assert cf.latch_flips(latch_rows([11.2, 17.2, 21.2, 26.2]), 1.2) == 2
+    # the same changes in the other order of inside and outside
+    assert cf.latch_flips(latch_rows([16.2, 21.2, 27.2, 31.2]), 1.2) == 2
+
+
+def test_latch_flips_ignores_start_up_and_counts_each_edge():
+    assert cf.latch_flips(latch_rows([3.2]), 1.2) == 0
+    assert cf.latch_flips(latch_rows([3.2, 12.2]), 1.2) == 0
+    # a pulse during reset is two changes of the bit
+    assert cf.latch_flips(latch_rows([16.2, 17.2]), 1.2) == 2
+
+
+def test_latch_record_read_and_garbled(tmp_path):
+    text = "1e-9 0 1e-9 1.2 1e-9 0\n2e-9 1.2 2e-9 1.2 2e-9 0\n"
+    rows = cf.read_latch(text)
+    assert rows[1] == (2e-9, 1.2, 1.2, 0.0)
+    with pytest.raises(cf.SummaryError):
+        cf.read_latch(text + "3e-9 1.2 3e-9\n")
+    with pytest.raises(cf.SummaryError):
+        cf.latch_flips(latch_rows([12.2], strobes=()), 1.2)
+
+
+def latch_text(rows, start=12.2e-6, unit=1e-6):
+    """wrdata lines of latch rows, their time axis moved into the conversion of conversion_plus07
+    (which starts at 12.1 us and ends at its valid, 112.1 us)."""
+    return "".join(f"{start + t * unit} {b} {start + t * unit} {c} {start + t * unit} {r}\n" for t, b, c, r in rows)
+
+
+def test_missing_latch_record_fails(tmp_path, capsys):
+    summary = tmp_path / "conversion_summary.txt"
+    summary.write_text((CASES / "conversion_plus07.txt").read_text())
+    assert cf.main([str(summary), str(tmp_path / "latch.txt")]) == 1
+    (tmp_path / "latch.txt").write_text(latch_text(latch_rows([11.2, 17.2])))
+    assert cf.main([str(summary), str(tmp_path / "latch.txt")]) == 0
+    assert "latch_flips = 1" in capsys.readouterr().out
+
+
+def test_latch_flips_only_count_inside_the_conversion():
+    summary = (CASES / "conversion_plus07.txt").read_text()
+    rows = latch_rows([11.2, 17.2, 26.2], end=120)
+    # moved early, the change at 17.2 falls before the conversion starts at 12.1 us
+    assert cf.conversion_latch_flips(summary, latch_text(rows, start=-6.0e-6)) == 1
+    assert cf.latch_flips(cf.read_latch(latch_text(rows, start=-6.0e-6)), 1.2) == 2
+    # moved late, the change at 26.2 falls after the valid at 112.1 us
+    assert cf.conversion_latch_flips(summary, latch_text(rows, start=87.0e-6)) == 1

@@ -11,12 +11,16 @@
 set num_threads=1
 save v(valid) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 + i(vint1) i(vana) i(vdig) i(vtest) v(xdut.v1p) v(xdut.v1n)
++ v(xdut.d_int) v(xdut.clkc) v(xdut.xcmp.strobe_b)
 set xtrtol=7
 tran 2n $&t_stop 0 20n
 let v1_diff = v(xdut.v1p) - v(xdut.v1n)
 
 let ibias = -i(vtest)
 wrdata bias_current.txt ibias
+* The comparator's latched bit, its strobe and its reset: the post script
+* counts each change of the bit outside strobe-to-reset.
+wrdata latch.txt v(xdut.d_int) v(xdut.clkc) v(xdut.xcmp.strobe_b)
 
 echo "conversions $&conversions" > conversion_summary.txt
 echo "vin_fs $&vin_fs" >> conversion_summary.txt
@@ -33,7 +37,8 @@ while k <= conversions
   let t_start = t_valid - 150 * period
   let t_four_from = t_start + 2 * period
   let t_four_to = t_start + 76 * period
-  let t_residue = t_start + 2 * period - 2n
+  * v1 in the phi1 half of cycle 2: reset released, nothing integrated yet
+  let t_residue = t_start + 2 * period + 200n
   meas tran i_int1 avg i(vint1) from=$&t_start to=$&t_valid
   meas tran i_ana avg i(vana) from=$&t_start to=$&t_valid
   meas tran i_dig avg i(vdig) from=$&t_start to=$&t_valid

@@ -1,0 +1,49 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
+import sweep_table as st  # noqa: E402
+from test_conversion_figures import latch_rows, latch_text  # noqa: E402
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def completed_run(folder, flips_at=()):
+    folder.mkdir()
+    (folder / "run.log").write_text("Circuit: run\n")
+    (folder / "conversion_summary.txt").write_text((CASES / "conversion_plus07.txt").read_text())
+    changes = [11.2] + list(flips_at)
+    (folder / "latch.txt").write_text(latch_text(latch_rows(changes)))
+
+
+def test_completed_and_stopped_runs(tmp_path):
+    completed_run(tmp_path / "tt_vin_fs_0.7", flips_at=[17.2])
+    stopped = tmp_path / "slow_cold_vin_fs_-0.47"
+    stopped.mkdir()
+    (stopped / "run.log").write_text(
+        "doAnalyses: TRAN:  Timestep too small; time = 7.7117e-05, timestep = 2.5e-20: cause unrecorded.\n")
+    text = st.table(tmp_path)
+    assert "7718 (7718); 0.000 %FS; 1 latch flips" in text
+    assert "stopped at 77.117 us" in text
+    # sorted by corner, then input
+    assert text.index("slow_cold") < text.index("* - tt")
+    assert "-0.47" in text and "+0.70" in text
+
+
+def test_run_without_result_fails(tmp_path):
+    empty = tmp_path / "tt_vin_fs_0.31"
+    empty.mkdir()
+    (empty / "run.log").write_text("Circuit: run\n")
+    with pytest.raises(st.SweepError):
+        st.table(tmp_path)
+    assert st.main([str(tmp_path)]) == 1
+
+
+def test_foreign_folder_and_empty_sweep_fail(tmp_path):
+    with pytest.raises(st.SweepError):
+        st.table(tmp_path)
+    (tmp_path / "notes").mkdir()
+    with pytest.raises(st.SweepError):
+        st.table(tmp_path)

@@ -51,7 +51,7 @@ The noise figure is the per-cycle variance across Cs1 in each phase's frozen con
 
 The average currents at tt are 33.5 uA for the first integrator (50.0 uA with four slices on), 11.9 uA for the bias, second integrator and comparator, and 2.4 uA for the clock generator and drivers. The control logic runs as RTL in these decks, so its own supply current is not in the power figure.
 
-Known shortfalls of the swing: the first integrator's linear output range is about +-0.40 V differential at slow_cold against a design target of +-0.5 V, and the ideal loop needs +-0.18 V at 0.7 FS and +-0.25 V at 0.9 FS there. The second integrator stays linear to +-0.53 V at slow_cold, while the ideal loop's v2 reaches 0.61 V at 0.9 FS. No conversion at 0.9 FS has been run on transistors yet, so the usable range below is the plan's, from the ideal loop.
+Known shortfalls of the swing: the first integrator's linear output range is about +-0.40 V differential at slow_cold against a design target of +-0.5 V, and the ideal loop needs +-0.18 V at 0.7 FS and +-0.25 V at 0.9 FS there. The second integrator stays linear to +-0.53 V at slow_cold, while the ideal loop's v2 reaches 0.61 V at 0.9 FS. A sweep of seven DC inputs from -0.9 to +0.9 FS at tt and slow_cold (`make sweep`, schematic, tabled in the DC input sweep document) gave codes within 0.045% FS of the ideal code, +-0.9 FS included, and no latch flip in every run that completed; four of its fourteen runs stopped on 'timestep too small' (slow_cold at -0.47, -0.13 and +0.07 FS, tt at -0.13 FS).
 
 
 ## Operation
@@ -62,7 +62,7 @@ The first OTA is chopped every cycle, at its input, at its folding nodes and at 
 
 `pd` powers the bias, slices and comparator down at once and clears the logic asynchronously. Release is synchronous, and the control waits 16 cycles for the bias before cycle 0. The first valid code comes 168 to 169 clock cycles after `pd` falls.
 
-The usable input range is ±0.9 FS (±0.45 V). The ideal loop stays within 0.2% FS only up to 0.953 FS, and an overload above the usable range is cleared by the next reset.
+The usable input range is ±0.9 FS (±0.45 V). The ideal loop stays within 0.2% FS only up to 0.953 FS, and an overload above the usable range is cleared by the next reset. On transistors, the conversions at ±0.9 FS at tt and slow_cold are within 0.045% FS (DC input sweep document); the overload case is not run yet.
 
 ## Ports
 
@@ -108,6 +108,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 built wi
 | `make gmid` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos |
 | `make ideal` | runs the ideal loop and prints its codes and swings |
 | `make sim` | one conversion at +0.7 FS at tt, printing the code and its error |
+| `make sweep` | conversions at seven DC inputs from -0.9 to +0.9 FS at tt and slow_cold, outside CI, tabled in the DC input sweep document |
 | `make check` | all of the project's tests |
 | `make signoff` | the whole sign-off, `signoff run signoff/eupslice.toml` |
 | `bash .ci/run` | what CI runs: install, build, `make check`, the whole sign-off, and the pending list |
@@ -118,7 +119,9 @@ The test command is `make check`.
 
 One conversion deck at tt takes 17.8 CPU minutes in ngspice on one thread (+0.7 FS, 165 clock cycles of transient with the logic co-simulated, measured with seven decks running side by side on 8 cores), and the -0.7 FS deck, which holds two conversions, 35 minutes. That is six times the plan's budget of 3 minutes a deck. The PSP devices cost about 5 ms an iteration for the whole circuit, and the clock edges set most of the time points. A whole CI run therefore takes about an hour on 8 cores, against the 30 minutes it aims at: the last one, `bash .ci/run` in a clean clone with these decks, took 58.6 minutes of wall time and 384 CPU minutes.
 
-A profile of the first 20 us of that deck (ngspice on the deck that `signoff sim` writes, schematic) counts 206 accepted time points a cycle and 41,012 Newton iterations in all, with about four points in five in the 18 ns that follow each clock edge. A stop on 'timestep too small' that was traced step by step came from one time step that failed to converge and from which no shorter retry recovered. A self-timed clock generator, pin and package models, defined off-slice nodes, a longer co-simulation delay and a tighter reltol were tried against both problems, and none is in the design. Their figures and failures are in the design failures document, under its second pass on the converter.
+A profile of the first 20 us of that deck (ngspice on the deck that `signoff sim` writes, schematic) counts 206 accepted time points a cycle and 41,012 Newton iterations in all, with about four points in five in the 18 ns that follow each clock edge. Logged point by point, one converting cycle takes about 1,340 iterations: about 480 in the 12 ns after the rising clock, 710 in the 15 ns after the falling clock and 140 in the rest, at 4 to 7 iterations an attempt at the edges. The co-simulated logic costs little (the same 20 us took 95 s with Icarus and 91 s with the control lines replayed from sources), and ideal clock phases in place of the clock generator took 29% fewer iterations. A compressed clock generator with feedback non-overlap saved only 4%, because each burst of edges still costs 230 to 320 iterations.
+
+The one stop on 'timestep too small' examined with ngspice's debug output had this mechanism: one Newton step ran away and left the whole solution NaN, and each shorter retry started from that NaN, because ngspice evaluates the kit's OSDI models (PSP 103, R3) at the last iterate without prediction or limiting. The other stops report no cause or name vinp, which fits the same mechanism: vinp is only the first node that the convergence test checks. A self-timed and a compressed clock generator, pin and package models, defined off-slice nodes, a longer co-simulation delay and a tighter reltol were tried against run time and stops, and none is in the design. Their figures are in the design failures document, under its second and third passes on the converter.
 
 
 ## Open items
