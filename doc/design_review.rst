@@ -98,7 +98,11 @@ what was tried.
        from which no shorter retry recovers (Design failures, one failed
        step ends the run); in the one stop examined with ngspice's debug
        output that step left the whole solution NaN, and every retry
-       started from it (Design failures, the solution turns to NaN). A
+       started from it (Design failures, the solution turns to NaN). Six
+       of seven stops of the first cut fall where the sixth delay unit's
+       slow RC edge starts the rise of phi2 inside one long step (Design
+       failures, where the stops fall); a delay gate before the reset and
+       DAC drive made the stops more frequent. A
        self-timed and a compressed clock generator, a comparator latch deaf
        to its reset, pad and package models on the pins, defined off-slice
        nodes and a 1 ns co-simulation delay were built and run, and none

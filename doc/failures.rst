@@ -270,3 +270,30 @@ Compressed clock generator
   tt, +0.7 FS run, which is also the first code of the -0.7 FS deck,
   stopped at 42.1003 us (above). Not kept, because dc_code_typical would
   be lost with it.
+
+Where the stops fall
+  Saving every node up to a stop leaves the run unchanged, so the state
+  before a stop can be read. The first cut's sweep run at slow_cold,
+  -0.47 FS stopped at 1.7834 us, 350.0 ns into the cycle: the RC node of
+  the sixth delay unit was crossing its inverter's threshold (s2 at 0.66 V
+  of 1.08 V) while the steps were 0.45 to 0.84 ns long, so the next step
+  had to hold the rest of s2's fall and the whole rise of phi2 (phase
+  drivers, switches, DAC drive, the comparator's reset). Six of the seven
+  stops of the first cut seen in this pass's CI run and sweep fall 344 to
+  351 ns into the cycle, at that edge. The seventh (tt, -0.13 FS,
+  3.1013 us, 334.7 ns) fell while the StrongARM regenerated (its outputs at
+  0.70 and 0.47 V, set_b switching) with steps of 16 to 86 ps. The stops
+  of the two clock-generator variants fell 0.3 ns into a rising clock edge,
+  where the step after the first breakpoint of the clock's 1 ns ramp holds
+  the switching of the input buffer. In each case a fast chain of edges
+  starts from a slow ramp inside one long step. Fix: none yet.
+
+Reset and DAC drive a delay gate after phi2
+  To split the burst at the rise of phi2, a delay gate (dlygate4sd3, about
+  0.4 ns) was put between phi2 and both the comparator's armed latch and
+  the DAC drive. In the decks of a whole CI run, stopped after 10 minutes,
+  six independent runs had already stopped within their first 40 us: at
+  the rise of phi2 (341 to 344 ns into the cycle) in four, 6.25 ns after
+  the rising clock at slow_cold, and at the falling clock. The first cut
+  stops three times in a whole CI run. Not kept: the delay gate's own slow
+  inner stage adds one more fast edge started from a slow ramp.

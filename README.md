@@ -117,11 +117,11 @@ The test command is `make check`.
 
 ## Run times
 
-One conversion deck at tt takes 17.8 CPU minutes in ngspice on one thread (+0.7 FS, 165 clock cycles of transient with the logic co-simulated, measured with seven decks running side by side on 8 cores), and the -0.7 FS deck, which holds two conversions, 35 minutes. That is six times the plan's budget of 3 minutes a deck. The PSP devices cost about 5 ms an iteration for the whole circuit, and the clock edges set most of the time points. A whole CI run therefore takes about an hour on 8 cores, against the 30 minutes it aims at: the last one, `bash .ci/run` in a clean clone with these decks, took 58.6 minutes of wall time and 384 CPU minutes.
+One conversion deck at tt takes 17.8 CPU minutes in ngspice on one thread (+0.7 FS, 165 clock cycles of transient with the logic co-simulated, measured with seven decks running side by side on 8 cores), and the -0.7 FS deck, which holds two conversions, 35 minutes. That is six times the plan's budget of 3 minutes a deck. The PSP devices cost about 5 ms an iteration for the whole circuit, and the clock edges set most of the time points. A whole CI run therefore took about an hour on 8 cores, against the 30 minutes it aims at: `bash .ci/run` in a clean clone with these decks took 58.6 minutes of wall time and 384 CPU minutes. The same decks ran faster in the latest clean-clone run (commit 11e7b20, the same circuits and decks): 31.7 minutes of wall time, about 10.5 minutes for each one-conversion deck and 20 minutes for each -0.7 FS deck, eight side by side. The machine's speed changes between runs by nearly a factor of two, so the Newton iteration counts below are the measure of the decks' cost.
 
 A profile of the first 20 us of that deck (ngspice on the deck that `signoff sim` writes, schematic) counts 206 accepted time points a cycle and 41,012 Newton iterations in all, with about four points in five in the 18 ns that follow each clock edge. Logged point by point, one converting cycle takes about 1,340 iterations: about 480 in the 12 ns after the rising clock, 710 in the 15 ns after the falling clock and 140 in the rest, at 4 to 7 iterations an attempt at the edges. The co-simulated logic costs little (the same 20 us took 95 s with Icarus and 91 s with the control lines replayed from sources), and ideal clock phases in place of the clock generator took 29% fewer iterations. A compressed clock generator with feedback non-overlap saved only 4%, because each burst of edges still costs 230 to 320 iterations.
 
-The one stop on 'timestep too small' examined with ngspice's debug output had this mechanism: one Newton step ran away and left the whole solution NaN, and each shorter retry started from that NaN, because ngspice evaluates the kit's OSDI models (PSP 103, R3) at the last iterate without prediction or limiting. The other stops report no cause or name vinp, which fits the same mechanism: vinp is only the first node that the convergence test checks. A self-timed and a compressed clock generator, pin and package models, defined off-slice nodes, a longer co-simulation delay and a tighter reltol were tried against run time and stops, and none is in the design. Their figures are in the design failures document, under its second and third passes on the converter.
+Six of the seven stops of the first cut seen in the clean-clone run of commit 11e7b20 and in the DC sweep fall 344 to 351 ns into the cycle, where the slow RC edge of the clock generator's sixth delay unit starts the rise of phi2, and the saved state before one of them shows that edge and the whole rise of phi2 falling into one 0.45 to 0.84 ns step. The one stop on 'timestep too small' examined with ngspice's debug output (a variant's, at tt) had this mechanism: one Newton step ran away and left the whole solution NaN, and each shorter retry started from that NaN, because ngspice evaluates the kit's OSDI models (PSP 103, R3) at the last iterate without prediction or limiting. The other stops report no cause or name vinp, which fits the same mechanism: vinp is only the first node that the convergence test checks. A self-timed and a compressed clock generator, a delay gate before the comparator's reset and DAC drive, pin and package models, defined off-slice nodes, a longer co-simulation delay and a tighter reltol were tried against run time and stops, and none is in the design. Their figures are in the design failures document, under its second and third passes on the converter.
 
 
 ## Open items
