@@ -30,7 +30,7 @@ def run_row(folder):
         raise SweepError(f"{folder.name}: no run.log")
     stop = STOP.search(log.read_text(errors="replace"))
     if stop:
-        return corner, vin, f"stopped at {float(stop[1]) * 1e6:.3f} us, 'timestep too small'", None
+        return corner, vin, f"stopped at {float(stop[1]) * 1e6:.3f} us, 'timestep too small'"
     summary, latch = folder / "conversion_summary.txt", folder / "latch.txt"
     if not summary.exists() or not latch.exists():
         raise SweepError(f"{folder.name}: neither a stop nor a summary and latch record")
@@ -39,7 +39,7 @@ def run_row(folder):
     flips = cf.conversion_latch_flips(text, latch.read_text())
     count = len([key for key in results if key.startswith("code_")])
     codes = ", ".join(f"{results[f'code_{n}']} ({results[f'ideal_code_{n}']})" for n in range(1, count + 1))
-    return corner, vin, f"{codes}; {results['error_pct']:.3f} %FS; {flips} latch flips", results["error_pct"]
+    return corner, vin, f"{codes}; {results['error_pct']:.3f} %FS; {flips} latch flips"
 
 
 def table(folder):
@@ -65,7 +65,7 @@ def table(folder):
         "     - vin (FS)",
         "     - Result",
     ]
-    for corner, vin, text, _ in rows:
+    for corner, vin, text in rows:
         lines += [f"   * - {corner}", f"     - {vin:+.2f}", f"     - {text}"]
     return "\n".join(lines) + "\n"
 
