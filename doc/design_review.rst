@@ -32,7 +32,7 @@ what was tried.
        at -0.7, 0 and +0.7 FS (dc_code, dc_code_typical); the pd_release
        bench converts +0.7 FS.
    * - R2
-     - At slow_cold VTN + |VTP| exceeds the supply, so a transmission gate at
+     - At slow_cold VTN + \|VTP\| exceeds the supply, so a transmission gate at
        0.6 V in the OTA loop conducts through a PMOS at threshold and costs up
        to 34 degrees of phase margin.
      - high

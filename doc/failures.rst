@@ -212,20 +212,20 @@ The iteration limit is not in effect
   conversion deck at tt. No Newton attempt in these decks ends on itl4.
 
 The solution turns to NaN
-  The compressed clock generator below stopped at tt, +0.7 FS, at
-  42.1003 us, 0.3 ns into a rising clock edge. Rerun with ngspice's debug
-  output, every retry of that step reported node vinp as NaN. vinp is the
-  first node that the convergence test checks, and the whole solution is
-  NaN: one step leaves a NaN iterate, and each shorter retry starts from it,
-  because ngspice evaluates OSDI devices (the kit's PSP 103 and R3 models)
-  at the last iterate, without the prediction and limiting of its built-in
-  models, and PSP 103 has no limiting of its own. Since a runaway solution
-  names vinp first, the "trouble with node vinp" of the mismatch run need
-  not point at the input pins. One kit NMOS
-  and an rppd resistor stayed finite at DC with 1e4 V of either sign and
-  1e5 V positive on drain, gate or bulk, so the NaN comes from a Newton step
-  that runs away further than that, not from one bias point. Fix: none yet; the step that runs away has
-  not been located.
+  The compressed clock generator below stopped at tt, +0.7 FS, at 42.1003
+  us, 0.3 ns into a rising clock edge. Rerun with ngspice's debug output,
+  every retry of that step reported node vinp as NaN. vinp is the first node
+  that the convergence test checks, and the whole solution is NaN: one step
+  leaves a NaN iterate, and each shorter retry starts from it, because
+  ngspice evaluates OSDI devices (the kit's PSP 103 and R3 models) at the
+  last iterate, without the prediction and limiting of its built-in models,
+  and PSP 103 has no limiting of its own. Since a runaway solution names
+  vinp first, the "trouble with node vinp" of the mismatch run need not
+  point at the input pins. One kit NMOS and an rppd resistor stayed finite
+  at DC with 1e4 V of either sign and 1e5 V positive on drain, gate or bulk,
+  so the NaN comes from a Newton step that runs away further than that, not
+  from one bias point. Fix: none yet; the step that runs away has not been
+  located.
 
 Where the iterations go
   One conversion cycle at tt (cycle 20, +0.7 FS, replayed deck, iterations
@@ -233,8 +233,8 @@ Where the iterations go
   12 ns after the rising clock, 711 in the 15 ns after the falling clock,
   and 144 in the rest of the cycle. At the edges an attempt takes 4 to 7
   iterations against 2 to 3 in quiet stretches, and by estimate about 45% of
-  all iterations go to attempts that are rejected. With slices 1 to 3 off from
-  cycle 6 the same 20 us took 39,082 iterations against 38,815 with all
+  all iterations go to attempts that are rejected. With slices 1 to 3 off
+  from cycle 6 the same 20 us took 39,082 iterations against 38,815 with all
   four on, so the one-slice half costs no more.
 
 The co-simulation costs little
@@ -245,55 +245,53 @@ The co-simulation costs little
 
 Ideal clock phases
   With the clock generator replaced by ideal pulse sources at the same edge
-  times, the first 20 us of the replayed deck took 27,559 iterations
-  against 38,815, 29% fewer. With the ideal edges moved next to the clock
-  edges (phi2 falling 0.75 ns and phi1 rising 1.25 ns after the rising
-  clock crosses mid-supply, the strobe 1 ns and phi2 3.5 ns after the
-  falling clock) and chop moved to the falling clock, 21,207; with phi2
-  falling 4.1 ns after the rising clock, phi1 rising 0.4 ns later and chop
-  unchanged, 22,345. Ideal
-  sources put a breakpoint at each edge, which on-chip edges do not have,
-  so these are bounds, not designs.
+  times, the first 20 us of the replayed deck took 27,559 iterations against
+  38,815, 29% fewer. With the ideal edges moved next to the clock edges
+  (phi2 falling 0.75 ns and phi1 rising 1.25 ns after the rising clock
+  crosses mid-supply, the strobe 1 ns and phi2 3.5 ns after the falling
+  clock) and chop moved to the falling clock, 21,207; with phi2 falling 4.1
+  ns after the rising clock, phi1 rising 0.4 ns later and chop unchanged,
+  22,345. Ideal sources put a breakpoint at each edge, which on-chip edges
+  do not have, so these are bounds, not designs.
 
 Compressed clock generator
   A generator whose phase families wait for each other's driven lines
   through a delay gate, with one delay of two RC units for the comparator
-  before phi2 and for the first OTA to settle a chop edge before phi2
-  opens (phi2 moves about 5 ns after each clock edge at tt), and the strobe
-  after phi1 falls. clockgen_phases
-  gave gaps of 0.39 to 0.78 ns, early-phase leads of 0.39 to 0.66 ns and
-  2.9 to 5.8 ns from strobe to phi2 over the three corners. The first 20 us
-  at tt took 39,342 iterations against 41,009 and 190 time points a cycle
-  against 206, because each of its four edge bursts still costs 230 to 320
-  iterations. Its conversions gave the ideal code at slow_cold and fast_hot
-  at 0 and +-0.7 FS (-7720 at fast_hot, -0.7 FS) and at tt at 0 FS, but the
-  tt, +0.7 FS run, which is also the first code of the -0.7 FS deck,
-  stopped at 42.1003 us (above). Not kept, because dc_code_typical would
-  be lost with it.
+  before phi2 and for the first OTA to settle a chop edge before phi2 opens
+  (phi2 moves about 5 ns after each clock edge at tt), and the strobe after
+  phi1 falls. clockgen_phases gave gaps of 0.39 to 0.78 ns, early-phase
+  leads of 0.39 to 0.66 ns and 2.9 to 5.8 ns from strobe to phi2 over the
+  three corners. The first 20 us at tt took 39,342 iterations against 41,009
+  and 190 time points a cycle against 206, because each of its four edge
+  bursts still costs 230 to 320 iterations. Its conversions gave the ideal
+  code at slow_cold and fast_hot at 0 and +-0.7 FS (-7720 at fast_hot, -0.7
+  FS) and at tt at 0 FS, but the tt, +0.7 FS run, which is also the first
+  code of the -0.7 FS deck, stopped at 42.1003 us (above). Not kept, because
+  dc_code_typical would be lost with it.
 
 Where the stops fall
   Saving every node up to a stop leaves the run unchanged, so the state
-  before a stop can be read. The first cut's sweep run at slow_cold,
-  -0.47 FS stopped at 1.7834 us, 350.0 ns into the cycle: the RC node of
-  the sixth delay unit was crossing its inverter's threshold (s2 at 0.66 V
-  of 1.08 V) while the steps were 0.45 to 0.84 ns long, so the next step
-  had to hold the rest of s2's fall and the whole rise of phi2 (phase
-  drivers, switches, DAC drive, the comparator's reset). Six of the seven
-  stops of the first cut seen in this pass's CI run and sweep fall 344 to
-  351 ns into the cycle, at that edge. The seventh (tt, -0.13 FS,
-  3.1013 us, 334.7 ns) fell while the StrongARM regenerated (its outputs at
-  0.70 and 0.47 V, set_b switching) with steps of 16 to 86 ps. The stops
-  of the two clock-generator variants fell 0.3 ns into a rising clock edge,
-  where the step after the first breakpoint of the clock's 1 ns ramp holds
-  the switching of the input buffer. In each case a fast chain of edges
-  starts from a slow ramp inside one long step. Fix: none yet.
+  before a stop can be read. The first cut's sweep run at slow_cold, -0.47
+  FS stopped at 1.7834 us, 350.0 ns into the cycle: the RC node of the sixth
+  delay unit was crossing its inverter's threshold (s2 at 0.66 V of 1.08 V)
+  while the steps were 0.45 to 0.84 ns long, so the next step had to hold
+  the rest of s2's fall and the whole rise of phi2 (phase drivers, switches,
+  DAC drive, the comparator's reset). Six of the seven stops of the first
+  cut seen in this pass's CI run and sweep fall 344 to 351 ns into the
+  cycle, at that edge. The seventh (tt, -0.13 FS, 3.1013 us, 334.7 ns) fell
+  while the StrongARM regenerated (its outputs at 0.70 and 0.47 V, set_b
+  switching) with steps of 16 to 86 ps. The stops of the two clock-generator
+  variants fell 0.3 ns into a rising clock edge, where the step after the
+  first breakpoint of the clock's 1 ns ramp holds the switching of the input
+  buffer. In all but the StrongARM case a fast chain of edges starts from a
+  slow ramp inside one long step. Fix: none yet.
 
 Reset and DAC drive a delay gate after phi2
   To split the burst at the rise of phi2, a delay gate (dlygate4sd3, about
-  0.4 ns) was put between phi2 and both the comparator's armed latch and
-  the DAC drive. In the decks of a whole CI run, stopped after 10 minutes,
-  six independent runs had already stopped within their first 40 us: at
-  the rise of phi2 (341 to 344 ns into the cycle) in four, 6.25 ns after
-  the rising clock at slow_cold, and at the falling clock. The first cut
-  stops three times in a whole CI run. Not kept: the delay gate's own slow
-  inner stage adds one more fast edge started from a slow ramp.
+  0.4 ns) was put between phi2 and both the comparator's armed latch and the
+  DAC drive. In the decks of a whole CI run, stopped after 10 minutes, six
+  independent runs had already stopped within their first 43 us: at the rise
+  of phi2 (341 to 344 ns into the cycle) in four, 6.25 ns after the rising
+  clock at slow_cold, and at the falling clock. The first cut stops three
+  times in a whole CI run. Not kept. The likely cause is the delay gate's
+  slow inner stage, one more fast edge started from a slow ramp.

@@ -117,7 +117,7 @@ The test command is `make check`.
 
 ## Run times
 
-One conversion deck at tt takes 17.8 CPU minutes in ngspice on one thread (+0.7 FS, 165 clock cycles of transient with the logic co-simulated, measured with seven decks running side by side on 8 cores), and the -0.7 FS deck, which holds two conversions, 35 minutes. That is six times the plan's budget of 3 minutes a deck. The PSP devices cost about 5 ms an iteration for the whole circuit, and the clock edges set most of the time points. A whole CI run therefore took about an hour on 8 cores, against the 30 minutes it aims at: `bash .ci/run` in a clean clone with these decks took 58.6 minutes of wall time and 384 CPU minutes. The same decks ran faster in the latest clean-clone run (commit 11e7b20, the same circuits and decks): 31.7 minutes of wall time, about 10.5 minutes for each one-conversion deck and 20 minutes for each -0.7 FS deck, eight side by side. The machine's speed changes between runs by nearly a factor of two, so the Newton iteration counts below are the measure of the decks' cost.
+One conversion deck at tt takes 17.8 CPU minutes in ngspice on one thread (+0.7 FS, 165 clock cycles of transient with the logic co-simulated, measured with seven decks running side by side on 8 cores), and the -0.7 FS deck, which holds two conversions, 35 minutes. That is six times the plan's budget of 3 minutes a deck. The PSP devices cost about 5 ms an iteration for the whole circuit, and the clock edges set most of the time points. A whole CI run therefore took about an hour on 8 cores, against the 30 minutes it aims at: `bash .ci/run` in a clean clone with these decks took 58.6 minutes of wall time and 384 CPU minutes. The same decks ran faster in the two latest clean-clone runs (commits 11e7b20 and 9f1a73c, the same circuits and decks): 31.7 and 35.6 minutes of wall time, with about 10.5 minutes for each one-conversion deck and 20 minutes for each -0.7 FS deck, eight side by side, in the first. The machine's speed changes between runs by nearly a factor of two, so the Newton iteration counts below are the measure of the decks' cost.
 
 A profile of the first 20 us of that deck (ngspice on the deck that `signoff sim` writes, schematic) counts 206 accepted time points a cycle and 41,012 Newton iterations in all, with about four points in five in the 18 ns that follow each clock edge. Logged point by point, one converting cycle takes about 1,340 iterations: about 480 in the 12 ns after the rising clock, 710 in the 15 ns after the falling clock and 140 in the rest, at 4 to 7 iterations an attempt at the edges. The co-simulated logic costs little (the same 20 us took 95 s with Icarus and 91 s with the control lines replayed from sources), and ideal clock phases in place of the clock generator took 29% fewer iterations. A compressed clock generator with feedback non-overlap saved only 4%, because each burst of edges still costs 230 to 320 iterations.
 
