@@ -14,11 +14,12 @@ vhalf half 0 {vdd/2}
 
 * CLOCKS
 * A short first cycle presets the latch to the opposite decision, the second carries the test input.
+* clkc falls before phi2, as the clock generator orders them at the rising clock.
 vphi1 phi1_s 0 pwl(0n 0 70n 0 71n {vdd} 199n {vdd} 200n 0 299n 0 300n {vdd} 619n {vdd} 620n 0)
 vphi1b phi1b_s 0 pwl(0n {vdd} 70n {vdd} 71n 0 199n 0 200n {vdd} 299n {vdd} 300n 0 619n 0 620n {vdd})
 vphi2 phi2_s 0 pwl(0n {vdd} 60n {vdd} 61n 0 204n 0 205n {vdd} 289n {vdd} 290n 0 630n 0 631n {vdd})
 vphi2b phi2b_s 0 pwl(0n 0 60n 0 61n {vdd} 204n {vdd} 205n 0 289n 0 290n {vdd} 630n {vdd} 631n 0)
-vclkc clkc_s 0 pwl(0n 0 194n 0 195n {vdd} 293n {vdd} 294n 0 614n 0 615n {vdd})
+vclkc clkc_s 0 pwl(0n 0 194n 0 195n {vdd} 284n {vdd} 285n 0 614n 0 615n {vdd})
 vpd pd_s 0 pwl(0n {vdd} 40n {vdd} 41n 0)
 rphi1 phi1_s phi1 1k
 rphi1b phi1b_s phi1_b 1k

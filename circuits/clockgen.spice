@@ -5,49 +5,63 @@ xin0 ckb clk vdd_dig vss sg13g2_inv_1
 xin1 ck ckb vdd_dig vss sg13g2_inv_2
 
 * DELAYS
-* Six RC-loaded inverting units instead of a line of delay cells, so each
-* edge costs the converter decks few time points. One RC with a single slow
-* 11 ns edge was tried first and stalled the transient at its threshold
-* crossing. rppd and MIM each move about 10% over corners.
+* Three RC-loaded inverting units of about 2 ns each (3 ns with the loads
+* below): one for the early-phase lead, three for the comparator's decision
+* and the non-overlap gap. Every unit's edge costs the converter decks a
+* cluster of time steps, so the line has no more units than the phases need.
+* rppd and MIM each move about 10% over corners.
+*
+* Every node that switches some nanoseconds after a clock edge carries 0.1 pF.
+* The solver's steps have grown to 0.3 to 0.6 ns by then, and a gate whose
+* output holds a few fF can be moved many volts past its rails in one Newton
+* iteration of such a step (I*h/C, about 100 uA * 0.5 ns / 3 fF); the first
+* cut's transients stopped at these edges. With 0.1 pF the same step moves the
+* node by about half a volt, and each edge lasts about 1 ns.
 xr1 ck n1 vss rppd w=0.5u l=28u  $ 15 kOhm into 0.1 pF: about 2 ns a unit at tt
 xc1 n1 vss cap_cmim w=8.12u l=8.12u
 xu1 n1_b n1 vdd_dig vss sg13g2_inv_1
+xcb1 n1_b vss cap_cmim w=8.12u l=8.12u  $ 0.1 pF, see above
+xs1 s1 n1_b vdd_dig vss sg13g2_inv_1  $ early-phase lead, one unit
+xcs1 s1 vss cap_cmim w=8.12u l=8.12u
 xr2 n1_b n2 vss rppd w=0.5u l=28u
 xc2 n2 vss cap_cmim w=8.12u l=8.12u
-xu2 s1 n2 vdd_dig vss sg13g2_inv_1  $ early-phase lead, two units
-xr3 s1 n3 vss rppd w=0.5u l=28u
+xu2 n2_b n2 vdd_dig vss sg13g2_inv_1
+xcb2 n2_b vss cap_cmim w=8.12u l=8.12u
+xr3 n2_b n3 vss rppd w=0.5u l=28u
 xc3 n3 vss cap_cmim w=8.12u l=8.12u
 xu3 n3_b n3 vdd_dig vss sg13g2_inv_1
-xr4 n3_b n4 vss rppd w=0.5u l=28u
-xc4 n4 vss cap_cmim w=8.12u l=8.12u
-xu4 n4_b n4 vdd_dig vss sg13g2_inv_1
-xr5 n4_b n5 vss rppd w=0.5u l=28u
-xc5 n5 vss cap_cmim w=8.12u l=8.12u
-xu5 n5_b n5 vdd_dig vss sg13g2_inv_1
-xr6 n5_b n6 vss rppd w=0.5u l=28u
-xc6 n6 vss cap_cmim w=8.12u l=8.12u
-xu6 s2 n6 vdd_dig vss sg13g2_inv_1  $ non-overlap gap and comparator time, four more units
+xcb3 n3_b vss cap_cmim w=8.12u l=8.12u
+xs2 s2 n3_b vdd_dig vss sg13g2_inv_1  $ decision time and non-overlap gap, three units
+xcs2 s2 vss cap_cmim w=8.12u l=8.12u
 
 * PHI1 FAMILY
-* phi1e falls with the clock, phi1 one short delay later; both rise after the long one.
+* phi1e falls with the clock, phi1 one unit later; both rise after three units.
 xp1e p1e_n ck s2 vdd_dig vss sg13g2_nand2_1
 xp1 p1_n s1 s2 vdd_dig vss sg13g2_nand2_1
+xcg1 p1e_n vss cap_cmim w=8.12u l=8.12u  $ 0.1 pF on each gate output that a delayed edge switches
+xcg2 p1_n vss cap_cmim w=8.12u l=8.12u
 xp1e_i p1e_p p1e_n vdd_dig vss sg13g2_inv_1
 xp1_i p1_p p1_n vdd_dig vss sg13g2_inv_1
 
 * PHI2 FAMILY
+* phi2e falls with the clock, phi2 one unit later; both rise after three units.
 xp2e p2e_p ck s2 vdd_dig vss sg13g2_nor2_1
 xp2 p2_p s1 s2 vdd_dig vss sg13g2_nor2_1
+xcg3 p2e_p vss cap_cmim w=8.12u l=8.12u
+xcg4 p2_p vss cap_cmim w=8.12u l=8.12u
 xp2e_i p2e_n p2e_p vdd_dig vss sg13g2_inv_1
 xp2_i p2_n p2_p vdd_dig vss sg13g2_inv_1
 
 * COMPARATOR STROBE
-* clkc rises with the falling clock, a long delay before phi2, and falls with
-* the rising clock, a long delay before phi1.
-xcb clkc ckb vdd_dig vss sg13g2_buf_4
+* clkc rises once phi1e is off after the falling clock, so Cs1 and the input
+* are let go before the decision, and falls with the rising clock, before phi2
+* and long before phi1.
+xcn clkc_n ck phi1e vdd_dig vss sg13g2_nor2_1
+xcb clkc clkc_n vdd_dig vss sg13g2_buf_4
 
 * DRIVERS
-* inv_4 gives edges under 0.3 ns into 80 fF of switch gates at every corner.
+* inv_4 gives edges under 0.65 ns into 80 fF of switch gates at every corner, from
+* gate outputs that move in about 1 ns.
 xo1 phi1 p1_n vdd_dig vss sg13g2_inv_4
 xo2 phi1_b p1_p vdd_dig vss sg13g2_inv_4
 xo3 phi1e p1e_n vdd_dig vss sg13g2_inv_4
@@ -60,17 +74,14 @@ xo8 phi2e_b p2e_p vdd_dig vss sg13g2_inv_4
 * WIRE LOADS
 * wire load estimate
 cw_ckb ckb vss 2f
+cw_clkc_n clkc_n vss 2f
 cw_ck ck vss 4f
 cw_n1 n1 vss 2f
 cw_n1_b n1_b vss 2f
 cw_n2 n2 vss 2f
+cw_n2_b n2_b vss 2f
 cw_n3 n3 vss 2f
 cw_n3_b n3_b vss 2f
-cw_n4 n4 vss 2f
-cw_n4_b n4_b vss 2f
-cw_n5 n5 vss 2f
-cw_n5_b n5_b vss 2f
-cw_n6 n6 vss 2f
 cw_s1 s1 vss 3f
 cw_s2 s2 vss 3f
 cw_p1e_n p1e_n vss 2f

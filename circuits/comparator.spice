@@ -2,13 +2,12 @@
 
 * STROBE
 * The StrongARM evaluates from the rise of clkc to the rise of phi2 and resets while the summer holds
-* its inputs at vcmi, which clears the reset kickback. The armed latch blocks a second strobe when
-* phi2 falls before clkc does.
+* its inputs at vcmi, which clears the reset kickback. The clock generator drops clkc at the rising
+* clock a few gate delays after the edge and phi2 one RC unit later, so clkc AND NOT phi2 opens one
+* window a cycle without a latch to remember it.
 xpdinv pd_b pd vdd_ana vss sg13g2_inv_1
-xclkcinv clkc_b clkc vdd_ana vss sg13g2_inv_1
-xarm armed phi2 armed_b vdd_ana vss sg13g2_nor2_1
-xarmb armed_b clkc_b armed vdd_ana vss sg13g2_nor2_1
-xstrobe strobe_b clkc armed pd_b vdd_ana vss sg13g2_nand3_1
+xphi2inv phi2_n phi2 vdd_ana vss sg13g2_inv_1
+xstrobe strobe_b clkc phi2_n pd_b vdd_ana vss sg13g2_nand3_1
 
 * STRONGARM
 xmt tail strobe_b vdd_ana vdd_ana sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sized with the pair for a 0.2 mV decision within 5 ns at slow_cold

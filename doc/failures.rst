@@ -295,3 +295,76 @@ Reset and DAC drive a delay gate after phi2
   clock at slow_cold, and at the falling clock. The first cut stops three
   times in a whole CI run. Not kept. The likely cause is the delay gate's
   slow inner stage, one more fast edge started from a slow ramp.
+
+Fourth pass on the converter
+----------------------------
+
+Stops in this pass were counted with a screen: the conversion deck that
+`signoff sim` writes at tt, with the corner lines of slow_cold (and of
+fast_hot where named), cut to 40 us (about 42 converting cycles after the
+start-up), with one block swapped, at seven positive DC inputs a corner. A
+negative input converts +\|vin\| first, so positive inputs cover the first
+40 us of both. ngspice ran the decks by hand, eight side by side, on the
+schematic. A stop is deterministic for a given deck, so the screen's count
+is a rate over inputs, not a repeat.
+
+The first cut stops at one edge in a few hundred
+  The first cut's screen (inputs 0.9, 0.47, 0.13, 0.07, 0.31, 0.66 and 0.21
+  FS at tt and slow_cold) stopped in 4 of 14 decks within 40 us: at the
+  rise of phi2 (slow_cold 0.47 at 1.78 us, 0.13 at 17.78 us) and just after
+  the strobe (tt 0.13 at 3.10 us, 334.7 ns into the cycle; slow_cold 0.21
+  at 37.77 us). The three stops of a CI run are the few of its decks that
+  happen to meet one; a conversion deck meets about one in a few hundred
+  cycles.
+
+The armed latch was not the cause
+  The comparator's armed latch (two NOR gates that flip as phi2 rises) was
+  replaced by a gate with no memory, strobe_b = NAND(clkc, NOT phi2, pd),
+  which opens one window a cycle because the clock generator drops clkc at
+  the rising clock a unit before phi2. The screen stopped in 5 of 14 decks,
+  against 4 for the first cut, all at the rise of phi2 and after the strobe.
+  The gate stays: it has eight transistors fewer and no state, and the
+  comparator bench orders clkc before phi2 as the generator does.
+
+Three delay units
+  The clock generator's six RC units were cut to three (one for the early
+  phases' lead, three for the decision and the non-overlap), which gave
+  37,506 Newton iterations for the first 20 us at tt, +0.7 FS, against
+  40,063 with six, but the screen stopped in 7 of 14 decks: six at the rise
+  of phi2, one 2.7 ns after the rising clock as the first unit switched.
+
+Nodes moved volts in one Newton iteration
+  The saved state before a stop of the three-unit generator (tt, 0.13 FS,
+  9.1056 us) shows steps of 0.58 to 0.61 ns while the third unit's RC node
+  crossed its inverter's threshold, and the last accepted step leaving that
+  inverter and the next one both mid-swing. In such a step a gate output
+  that holds a few fF is moved by I*h/C, about 100 uA * 0.5 ns / 3 fF, many
+  volts past its rail in one Newton iteration, since the kit's OSDI models
+  have no limiting, and one such runaway leaves the NaN solution of the
+  third pass. Loading the inverter outputs of the delay units with 0.1 pF
+  each cut the screen's stops to 2 of 14, both at the gates that the last
+  unit drives; loading those four gate outputs with 0.1 pF as well cut them
+  to 1 of 14 (tt, 0.21 FS, at 22.43 us, just after the strobe, with phi1e
+  falling during the StrongARM's regeneration). Fix: 0.1 pF on every node
+  of the generator that a delayed edge switches, and the strobe moved after
+  phi1e falls. That generator stopped in 2 of 21 decks of a new screen
+  (inputs 0.05, 0.17, 0.38, 0.52, 0.74, 0.83 and 0.6 FS at tt, slow_cold
+  and fast_hot), both at slow_cold during the start-up (0.69 us, in the
+  supply ramp, and 1.38 us, in a 20 ns step while the slices' bias was still
+  settling), neither at a clock edge.
+
+Load on the StrongARM outputs
+  10 fF on each StrongARM output, to slow its regeneration to about 0.1 ns
+  and keep it inside a few solver steps, stopped the comparator from
+  deciding at slow_cold and fast_hot in the comparator bench (d stayed low
+  for every input of the trip search). Not kept.
+
+Stops that remain
+  With this generator and comparator the DC sweep (`make sweep`, schematic,
+  tabled in the DC input sweep document) completed 13 of its 14 runs, within
+  0.082 %FS and with no latch flip; the tt, -0.47 FS run stopped at
+  152.435 us, 334.9 ns into the cycle, during the StrongARM's regeneration
+  after the strobe, in its second code. The first cut's sweep stopped in 4 of
+  14. The regeneration is fast by design (about 30 ps on nodes of a few fF),
+  so a step of 50 to 90 ps near its balance point can still run away; no fix
+  in the design yet.
