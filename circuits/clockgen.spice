@@ -57,6 +57,7 @@ xp2_i p2_n p2_p vdd_dig vss sg13g2_inv_1
 * are let go before the decision, and falls with the rising clock, before phi2
 * and long before phi1.
 xcn clkc_n ck phi1e vdd_dig vss sg13g2_nor2_1
+xccn clkc_n vss cap_cmim w=8.12u l=8.12u  $ 0.1 pF: phi1e's delayed edge switches it
 xcb clkc clkc_n vdd_dig vss sg13g2_buf_4
 
 * DRIVERS

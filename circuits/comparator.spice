@@ -33,6 +33,12 @@ xsetinv set_b lat_p vdd_ana vss sg13g2_inv_1
 xresetinv reset_b lat_n vdd_ana vss sg13g2_inv_1
 xlatch_q q set_b q_b vdd_ana vdd_ana vss sg13g2_nand3_1
 xlatch_qb q_b reset_b q pd_b vdd_ana vss sg13g2_nand3_1 $ pd clears the latch
+* 0.1 pF on each latch node: C/h stays above the NAND gates' transconductance for solver steps
+* up to about 0.3 ns, so a step that holds a clock edge has one solution for the latch and cannot
+* settle it in its other state. With a few fF the latch flipped inside such a step at fast_hot.
+* The gates still flip it within about 1 ns, inside the decision window.
+xcq q vss cap_cmim w=8.12u l=8.12u
+xcqb q_b vss cap_cmim w=8.12u l=8.12u
 
 * OUTPUTS
 xdbuf d q_b vdd_ana vss sg13g2_inv_2

@@ -94,33 +94,36 @@ what was tried.
        a full conversion with a looser solver setting flips the comparator's
        SR latch after its decision.
      - high
-     - Open. The stalls were traced to a single time step that fails and
-       from which no shorter retry recovers (Design failures, one failed
-       step ends the run); in the one stop examined with ngspice's debug
-       output that step left the whole solution NaN, and every retry
-       started from it (Design failures, the solution turns to NaN). Six
-       of seven stops of the first cut fall where the sixth delay unit's
-       slow RC edge starts the rise of phi2 inside one long step (Design
-       failures, where the stops fall); a delay gate before the reset and
-       DAC drive made the stops more frequent. A
-       self-timed and a compressed clock generator, a comparator latch deaf
-       to its reset, pad and package models on the pins, defined off-slice
-       nodes and a 1 ns co-simulation delay were built and run, and none
-       was kept (Design failures, second and third passes).
-     - Every conversion and pd_release run of CI completes (not yet); the
-       conversion bench prints latch_flips, the changes of the latched bit
-       outside strobe-to-reset; ``make sweep`` converts seven DC inputs at
-       tt and slow_cold into the DC input sweep document.
+     - In part. A stop is one time step whose Newton iterations run away
+       and leave the whole solution NaN, from which no shorter retry
+       recovers, because ngspice evaluates the kit's OSDI models at the last
+       iterate without limiting (Design failures, second and third passes).
+       The runaway starts where a gate output that holds a few fF switches
+       inside a step of 0.3 to 0.6 ns, long after the last clock edge. The
+       clock generator now has three delay units and 0.1 pF on every node
+       that a delayed edge switches, and the comparator's strobe gate has no
+       latch. A stop screen of 40 us decks stopped in 1 of 14 and 2 of 21
+       against 4 of 14 for the first cut, and the DC sweep in 1 of 14
+       against 4 of 14 (Design failures, fourth pass). The stops that remain
+       fall in the StrongARM's regeneration after the strobe and, in the
+       screen, in two start-up steps at slow_cold.
+     - Every conversion and pd_release run of CI completes (see the
+       README's results for the last CI run); the conversion bench prints
+       latch_flips, the changes of the latched bit outside strobe-to-reset;
+       ``make sweep`` converts seven DC inputs at tt and slow_cold into the
+       DC input sweep document.
    * - R10
      - One conversion deck costs 885 to 1070 CPU s against 3 minutes
        planned, and CI takes about an hour on 8 cores.
      - high
-     - Open. Merging the edge clusters into one self-timed burst a clock
-       edge gave 214 time points a cycle against 206. Together with the pin
-       models and off-slice pulls it cut the Newton iterations of the first
-       20 us by about 17%, and it was not kept. Ideal clock phases cut the
-       iterations by 29%, but a compressed transistor generator by only 4%
-       (Design failures, third pass).
+     - Open. The three-unit generator took 6% fewer Newton iterations than
+       the first cut's six units, but the 0.1 pF loads that the stops need
+       spread each edge over about 1 ns and gave back most of it: 39,165
+       iterations for the first 20 us at tt, +0.7 FS, against 41,009 for
+       the first cut. Merging the edge clusters into one self-timed burst a
+       clock edge gave 214 time points a cycle against 206, and ideal clock
+       phases cut the iterations by 29% (Design failures, third and fourth
+       passes).
      - README run-time table; a whole CI run timed in a clean clone.
    * - R11
      - rst, chop and sl_en change 0.3 ns after the rising clock while phi2

@@ -368,3 +368,20 @@ Stops that remain
   14. The regeneration is fast by design (about 30 ps on nodes of a few fF),
   so a step of 50 to 90 ps near its balance point can still run away; no fix
   in the design yet.
+
+The SR latch settled in its other state at fast_hot
+  The whole CI run of this generator and comparator (clean clone, commit
+  2989102) completed all 15 conversion decks that had finished when it was
+  read, with no stop, but at fast_hot the comparator's SR latch changed
+  state at the rising clock, in the first time step after the clock's
+  breakpoint (260 to 300 ns long), while both of its inputs were high: once
+  in the 0 FS deck (code -154, 1.40 %FS) and 15 times, in both directions, in
+  the second code of the -0.7 FS deck (4.57 %FS). The first cut's CI decks
+  show no such change. A latch whose nodes hold a few fF has, in a step much
+  longer than C over its gates' transconductance, more than one solution of
+  the step's equations, and the Newton iterations can end on the other one.
+  Fix: 0.1 pF on each latch node (C/h above the gates' transconductance up
+  to steps of about 0.3 ns; decisions at +-0.2 mV in 2.4, 5.0 and 1.5 ns at
+  tt, slow_cold and fast_hot against windows of 7.6, 11.7 and 5.2 ns), and
+  0.1 pF on clkc_n, a node of the generator that phi1e's delayed edge
+  switches and that the first version of the loads left out.
