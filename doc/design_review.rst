@@ -101,12 +101,16 @@ what was tried.
        The runaway starts where a gate output that holds a few fF switches
        inside a step of 0.3 to 0.6 ns, long after the last clock edge. The
        clock generator now has three delay units and 0.1 pF on every node
-       that a delayed edge switches, and the comparator's strobe gate has no
-       latch. A stop screen of 40 us decks stopped in 1 of 14 and 2 of 21
-       against 4 of 14 for the first cut, and the DC sweep in 1 of 14
-       against 4 of 14 (Design failures, fourth pass). The stops that remain
-       fall in the StrongARM's regeneration after the strobe and, in the
-       screen, in two start-up steps at slow_cold.
+       that a delayed edge switches, the comparator's strobe gate has no
+       latch, and its SR latch has 0.1 pF on each node, without which the
+       latch settled in its other state inside a long step at fast_hot. A
+       stop screen of 40 us decks stopped in 1 of 14 and 2 of 21 against 4
+       of 14 for the first cut, the DC sweep in 3 of 14 against 4 of 14,
+       and the CI run of commit a1af7ec completed every conversion deck
+       (dc_code and slicing_ratio met) while mismatch sample 6 and
+       pd_release at slow_cold stopped (Design failures, fourth pass). The
+       stops examined that remain fall in the StrongARM's regeneration after
+       the strobe and in long start-up steps.
      - Every conversion and pd_release run of CI completes (see the
        README's results for the last CI run); the conversion bench prints
        latch_flips, the changes of the latched bit outside strobe-to-reset;

@@ -360,28 +360,49 @@ Load on the StrongARM outputs
   for every input of the trip search). Not kept.
 
 Stops that remain
-  With this generator and comparator the DC sweep (`make sweep`, schematic,
-  tabled in the DC input sweep document) completed 13 of its 14 runs, within
+  With the three-unit generator and its loads, and the comparator without
+  its armed latch but before the latch load below (commit 2989102), the DC
+  sweep (`make sweep`, schematic) completed 13 of its 14 runs, within
   0.082 %FS and with no latch flip; the tt, -0.47 FS run stopped at
   152.435 us, 334.9 ns into the cycle, during the StrongARM's regeneration
   after the strobe, in its second code. The first cut's sweep stopped in 4 of
   14. The regeneration is fast by design (about 30 ps on nodes of a few fF),
-  so a step of 50 to 90 ps near its balance point can still run away; no fix
-  in the design yet.
+  so a step of 50 to 90 ps near its balance point can still run away.
 
 The SR latch settled in its other state at fast_hot
   The whole CI run of this generator and comparator (clean clone, commit
-  2989102) completed all 15 conversion decks that had finished when it was
-  read, with no stop, but at fast_hot the comparator's SR latch changed
+  2989102) completed all 15 conversion decks with no stop, but at fast_hot the comparator's SR latch changed
   state at the rising clock, in the first time step after the clock's
-  breakpoint (260 to 300 ns long), while both of its inputs were high: once
+  breakpoint (260 to 300 ps long), while both of its inputs were high: once
   in the 0 FS deck (code -154, 1.40 %FS) and 15 times, in both directions, in
   the second code of the -0.7 FS deck (4.57 %FS). The first cut's CI decks
-  show no such change. A latch whose nodes hold a few fF has, in a step much
-  longer than C over its gates' transconductance, more than one solution of
-  the step's equations, and the Newton iterations can end on the other one.
+  show no such change. The same run's pd_release at tt stopped at
+  115.102 us, 335.3 ns into the cycle, just after the strobe; the run was
+  stopped before pd_release at slow_cold and fast_hot had finished. A latch
+  whose nodes hold a few fF has, in a step much longer than C over its
+  gates' transconductance, more than one solution of the step's equations,
+  and the Newton iterations can end on the other one.
   Fix: 0.1 pF on each latch node (C/h above the gates' transconductance up
   to steps of about 0.3 ns; decisions at +-0.2 mV in 2.4, 5.0 and 1.5 ns at
   tt, slow_cold and fast_hot against windows of 7.6, 11.7 and 5.2 ns), and
   0.1 pF on clkc_n, a node of the generator that phi1e's delayed edge
   switches and that the first version of the loads left out.
+
+With the latch load
+  The CI run of commit a1af7ec (clean clone) completed all nine conversion
+  decks at the three corners with no latch flip, within 0.018 %FS, and five
+  of six mismatch samples. Mismatch sample 6 stopped at 1.014 us, in the
+  start-up, in a step of 16 ns just after the supplies' ramp ended, while
+  the slices' bias was still settling (saved state); pd_release at slow_cold
+  stopped at 7.103 us, 336.4 ns into the cycle (not examined). The DC sweep
+  of that commit completed 11 of 14 runs, within 0.063 %FS and with no latch
+  flip, and stopped in 3: tt at -0.47 FS (138.436 us), tt at +0.31 FS
+  (73.102 us) and slow_cold at +0.31 FS (91.105 us), all 2 to 5 ns after a
+  falling clock, where the StrongARM regenerates. The strobe now waits for
+  phi1e and comes 1.2 to 3.5 ns after the clock edge, where the solver's
+  steps are longer than at the first cut's strobe (0.4 to 0.6 ns after the
+  edge), and more of the stops fall there. Not run yet: latch devices of
+  0.3 um instead of 0.13 um in the StrongARM, which give decisions at
+  +-0.2 mV in 1.4, 2.4 and 1.1 ns at tt, slow_cold and fast_hot in the
+  comparator bench (without the latch load) and a regeneration time
+  constant about twice as long against the same step.
