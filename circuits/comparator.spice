@@ -10,7 +10,7 @@ xphi2inv phi2_n phi2 vdd_ana vss sg13g2_inv_1
 xstrobe strobe_b clkc phi2_n pd_b vdd_ana vss sg13g2_nand3_1
 
 * STRONGARM
-xmt tail strobe_b vdd_ana vdd_ana sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sized with the pair for a 0.2 mV decision within 5 ns at slow_cold
+xmt tail strobe_b vdd_ana vdd_ana sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sized with the pair for a 0.2 mV decision within 5 ns at slow_cold (5.0 ns at d with the SR latch load, window 11.7 ns)
 * xmi1 is 4% wider than xmi2, about 1 mV of offset at tt, so that the exact tie of a 0 FS input
 * in a symmetric deck is not settled by round-off.
 xmi1 node_a sump tail tail sg13_lv_pmos w=4.16u l=0.3u as=1.4144p ad=1.4144p ps=9u pd=9u $ 1.2 um2, 2.8 mV offset sigma at the summer output

@@ -94,18 +94,19 @@ what was tried.
        a full conversion with a looser solver setting flips the comparator's
        SR latch after its decision.
      - high
-     - In part. A stop is one time step whose Newton iterations run away
-       and leave the whole solution NaN, from which no shorter retry
-       recovers, because ngspice evaluates the kit's OSDI models at the last
-       iterate without limiting (Design failures, second and third passes).
-       The runaway starts where a gate output that holds a few fF switches
-       inside a step of 0.3 to 0.6 ns, long after the last clock edge. The
+     - In part. The one stop examined with ngspice's debug output is one
+       time step whose Newton iterations ran away and left the whole
+       solution NaN, from which no shorter retry recovers, because ngspice
+       evaluates the kit's OSDI models at the last iterate without limiting
+       (Design failures, second and third passes). The states saved before
+       the stops show a gate output that holds a few fF switching inside a
+       step of 0.3 to 0.6 ns, long after the last clock edge. The
        clock generator now has three delay units and 0.1 pF on every node
        that a delayed edge switches, the comparator's strobe gate has no
        latch, and its SR latch has 0.1 pF on each node, without which the
-       latch settled in its other state inside a long step at fast_hot. A
-       stop screen of 40 us decks stopped in 1 of 14 and 2 of 21 against 4
-       of 14 for the first cut, the DC sweep in 3 of 14 against 4 of 14,
+       latch settled in its other state inside a long step at fast_hot.
+       Stop screens of 40 us decks, before the latch load, stopped in 1 of
+       14 and 2 of 21 against 4 of 14 for the first cut, the DC sweep in 3 of 14 against 4 of 14,
        and the CI run of commit a1af7ec completed every conversion deck
        (dc_code and slicing_ratio met) while mismatch sample 6 and
        pd_release at slow_cold stopped (Design failures, fourth pass). The
