@@ -119,7 +119,7 @@ The test command is `make check`.
 
 One conversion deck at tt took 10.9 minutes of wall time on one thread (+0.7 FS, 165 clock cycles of transient with the logic co-simulated, 653 s) in the clean-clone CI run of commit a1af7ec, eight decks side by side on 8 cores, and each -0.7 FS deck, which holds two conversions, about 21 minutes (1,177 to 1,260 s). The whole `bash .ci/run` took 33.3 minutes of wall time (1,996 s), against the 30 minutes it aims at; a second clean-clone run on commit 409933f, which changed only documents and the pending list, gave the same figures and stops in 33.0 minutes (1,983 s). The first cut's decks took about 10.5 and 20 minutes in the clean-clone run of commit 11e7b20, and its CI 31.7 to 58.6 minutes in three clean-clone runs: the machine's speed changes between runs by nearly a factor of two, so the Newton iteration counts below are the measure of the decks' cost. The plan's budget is 3 CPU minutes a deck, and the next stage's 6.
 
-A profile of the first 20 us of that deck (ngspice on the deck that `signoff sim` writes, schematic) counts 38,785 Newton iterations and 6,810 accepted time points with this clock generator, against 41,009 and about 6,050 for the first cut's. One converting cycle of the first cut, logged point by point, took about 1,340 iterations: about 480 in the 12 ns after the rising clock, 710 in the 15 ns after the falling clock and 140 in the rest, at 4 to 7 iterations an attempt at the edges. The co-simulated logic costs little (the same 20 us took 95 s with Icarus and 91 s with the control lines replayed from sources), and ideal clock phases in place of the clock generator took 29% fewer iterations. A generator of three delay units instead of six saved 6%, and the 0.1 pF loads that the stops need (below) gave most of it back, because each delayed edge now lasts about 1 ns.
+A profile of the first 20 us of that deck (ngspice on the deck that `signoff sim` writes for commit a1af7ec, schematic) counts 38,785 Newton iterations and 6,810 accepted time points with this clock generator, against 41,009 and about 6,050 for the first cut's. One converting cycle of the first cut, logged point by point, took about 1,340 iterations: about 480 in the 12 ns after the rising clock, 710 in the 15 ns after the falling clock and 140 in the rest, at 4 to 7 iterations an attempt at the edges. The co-simulated logic costs little (the same 20 us took 95 s with Icarus and 91 s with the control lines replayed from sources), and ideal clock phases in place of the clock generator took 29% fewer iterations. A generator of three delay units instead of six saved 6%, and the 0.1 pF loads that the stops need (below) gave most of it back, because each delayed edge now lasts about 1 ns.
 
 The one stop on 'timestep too small' examined with ngspice's debug output ran into this: one time step whose Newton iterations ran away and left the whole solution NaN, from which each shorter retry started, because ngspice evaluates the kit's OSDI models (PSP 103, R3) at the last iterate without prediction or limiting. The other stops report no cause or name vinp, which fits the same mechanism: vinp is only the first node that the convergence test checks. The states saved before the stops show where it starts: a node that holds a few fF switched inside a long step. In a step of 0.3 to 0.6 ns, long after the last clock edge, a gate's current can move such a node many volts past its rails in one iteration. In the first cut six of seven stops fell at the rise of phi2, where the last of six RC delay units starts the phase drivers, the comparator's reset and the DAC drive inside one such step. The clock generator now has three delay units and 0.1 pF on every node that a delayed edge switches, and the comparator's SR latch has 0.1 pF on each node, because at fast_hot a step that held the rising clock settled the latch in its other state (15 times in one deck before the load was added). In the DC sweep the stops fell from 4 of 14 runs to 3 of 14, and in CI from three runs to two: mismatch sample 6 stops in the start-up, in a 16 ns step while the slices' bias settles, and pd_release at slow_cold at 7.1 us, 3 ns after a falling clock (not examined). The stops examined that remain fall in the StrongARM's regeneration, whose nodes are fast by design, and in the start-up's long steps. The design failures document has the figures, under its second, third and fourth passes on the converter.
 
