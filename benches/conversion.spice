@@ -8,14 +8,16 @@ eupslice conversion of a DC input, logic co-simulated
 .param vin_first = {abs(vin_fs)}
 .param conversions = {vin_fs < 0 ? 2 : 1}
 .param t_switch = {100n + 168 * period + 100n}
+* t_cut > 0 ends the run early, for stop screens, and measures no code
+.param t_cut = 0
 .csparam period = {period}
 .csparam vin_fs = {vin_fs}
 .csparam vref = {vref}
 .csparam fs = {fs}
 .csparam vdd = {vdd}
-.csparam conversions = {conversions}
+.csparam conversions = {t_cut > 0 ? 0 : conversions}
 .csparam t_release = 0
-.csparam t_stop = {100n + (18.5 + 150 * conversions) * period}
+.csparam t_stop = {t_cut > 0 ? t_cut : 100n + (18.5 + 150 * conversions) * period}
 
 * INPUT
 * Multiplexer and source: 1 kOhm, with the input switched inside the ch_next window.
