@@ -1,11 +1,14 @@
 * RUN AND SUMMARY
 * The deck sets period, vin_fs, vref, fs, vdd, t_release, t_stop and
 * conversions as .csparam; the post scripts read what this writes.
-* Gear at reltol 1e-3 with a 20 ns ceiling. ngspice lowers trtol to 1 for
+* Gear at reltol 1e-3 with a 5 ns ceiling. ngspice lowers trtol to 1 for
 * the whole circuit once an XSPICE device is present, which triples the time
 * points, so xtrtol sets it back to 7. Trapezoidal and looser settings
 * stopped on 'timestep too small' in mid-conversion, and gear at reltol 1e-4
 * with trtol 1 took over 37 CPU minutes a deck.
+* The ceiling keeps a slowly settling node (the bias after the supply ramp)
+* from growing the step past a fast event that it starts. Quiet stretches cost
+* 2 to 3 Newton iterations a point, so it adds little.
 .option method=gear reltol=1e-3
 .control
 set num_threads=1
@@ -13,7 +16,7 @@ save v(valid) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) 
 + i(vint1) i(vana) i(vdig) i(vtest) v(xdut.v1p) v(xdut.v1n)
 + v(xdut.d_int) v(xdut.clkc) v(xdut.xcmp.strobe_b)
 set xtrtol=7
-tran 2n $&t_stop 0 20n
+tran 2n $&t_stop 0 5n
 let v1_diff = v(xdut.v1p) - v(xdut.v1n)
 
 let ibias = -i(vtest)
