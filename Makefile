@@ -3,7 +3,7 @@ CONFIG := signoff/eupslice.toml
 VVP := build/rtl/eupslice_ctrl.vvp
 RTL := rtl/eupslice_ctrl.sv rtl/eupslice_ctrl_cosim.sv
 
-.PHONY: all rtl gmid ideal sim sweep check signoff clean
+.PHONY: all rtl gmid ideal sim sweep screen check signoff clean
 
 all: rtl gmid
 
@@ -29,6 +29,20 @@ SWEEP := -0.9,-0.47,-0.13,0.07,0.31,0.66,0.9
 sweep: rtl
 	-signoff sim $(CONFIG) conversion --corner tt,slow_cold --at vin_fs=$(SWEEP) --samples 0 --out build/sweep
 	$(PYTHON) scripts/sweep_table.py build/sweep/spec/conversion > doc/dc_sweep.rst
+
+# Stop screen, outside CI: 40 us of conversion at eight DC inputs at every
+# corner, then pd_release and the mismatch samples whole. Which runs completed
+# and where the others stopped goes to the stop screen document under the
+# commit's name.
+SCREEN_INPUTS := 0.043,0.117,0.238,0.356,0.479,0.562,0.681,0.857
+SCREEN_LABEL ?= Screen
+screen: rtl
+	rm -rf build/screen
+	-signoff sim $(CONFIG) conversion -j 8 --corner tt,slow_cold,fast_hot --at vin_fs=$(SCREEN_INPUTS) --at t_cut=40u --samples 0 --out build/screen/cut > build/screen_cut.log 2>&1
+	-signoff sim $(CONFIG) pd_release -j 3 --corner tt,slow_cold,fast_hot --out build/screen/pd > build/screen_pd.log 2>&1 & \
+	signoff sim $(CONFIG) conversion -j 5 --corner tt --at vin_fs=0 --samples 6 --out build/screen/mismatch > build/screen_mismatch.log 2>&1; \
+	wait
+	$(PYTHON) scripts/stop_screen.py build/screen --commit $$(git rev-parse --short HEAD) --label "$(SCREEN_LABEL)" --doc doc/stop_screen.rst
 
 check: rtl
 	$(PYTHON) -m pytest -q tests

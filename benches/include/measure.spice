@@ -17,6 +17,8 @@ save v(valid) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) 
 + v(xdut.d_int) v(xdut.clkc) v(xdut.xcmp.strobe_b)
 set xtrtol=7
 tran 2n $&t_stop 0 5n
+let t_reached = time[length(time) - 1]
+echo "transient ran to $&t_reached of $&t_stop s"
 let v1_diff = v(xdut.v1p) - v(xdut.v1n)
 
 let ibias = -i(vtest)

@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Table of which converter runs of a stop screen completed and where the others stopped."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+STOP = re.compile(r"timestep too small[^\n]*?time\s*=\s*([-+0-9.eE]+)", re.IGNORECASE)
+REACHED = re.compile(r"^transient ran to\s+(\S+)\s+of\s+(\S+)\s*s\s*$", re.MULTILINE)
+CUT = re.compile(r"^\.param\s+t_cut\s*=\s*(\S+)\s*$", re.MULTILINE)
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class ScreenError(ValueError):
+    pass
+
+
+def spice_number(text):
+    """A SPICE number such as 40u or 4e-05."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)", text.strip())
+    if not match:
+        raise ScreenError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def last_time(record):
+    """Time of the last row of a wrdata file, or None if it holds no row."""
+    last = None
+    for line in record.splitlines():
+        fields = line.split()
+        if fields:
+            try:
+                last = float(fields[0])
+            except ValueError:
+                raise ScreenError(f"record line not understood: {line!r}") from None
+    return last
+
+
+def judge(log, deck="", record=None, post_ok=False):
+    """Result of one run: ('completed', time) or ('stopped', time).
+
+    A run stopped if ngspice reports a step too small. Otherwise it completed
+    if the deck's own line says that the transient ran to its end. Runs of
+    decks that lack that line are judged by their waveform record, which must
+    reach t_cut, or for whole conversions by the post script's codes.
+    """
+    stop = STOP.search(log)
+    if stop:
+        return "stopped", float(stop.group(1))
+    if re.search(r"simulation\(s\) aborted", log):
+        raise ScreenError("transient aborted without a step-size stop")
+    reached = REACHED.search(log)
+    if reached:
+        end, target = float(reached.group(1)), float(reached.group(2))
+        if end < target * (1 - 1e-6):
+            raise ScreenError(f"transient ended at {end} s of {target} s without a stop")
+        return "completed", end
+    if record is None:
+        raise ScreenError("no end line and no waveform record")
+    end = last_time(record)
+    if end is None:
+        raise ScreenError("waveform record holds no row")
+    cut = CUT.findall(deck)
+    if cut and spice_number(cut[-1]) > 0:
+        if end < spice_number(cut[-1]) * (1 - 1e-6):
+            raise ScreenError(f"record ends at {end} s, before t_cut")
+        return "completed", end
+    if post_ok:
+        return "completed", end
+    raise ScreenError("whole run without codes from its post script")
+
+
+def runs(folder):
+    """(bench, run name, run folder) of every run under a signoff output folder."""
+    found = []
+    for log in sorted(pathlib.Path(folder).glob("**/spec/*/*/run.log")):
+        found.append((log.parent.parent.name, log.parent.name, log.parent))
+    return found
+
+
+def read_run(path):
+    log = (path / "run.log").read_text(errors="replace")
+    deck = (path / "run.sp").read_text(errors="replace") if (path / "run.sp").exists() else ""
+    record = path / "bias_current.txt"
+    record = record.read_text() if record.exists() else None
+    post = path / "post.log"
+    post_ok = post.exists() and re.search(r"^error_pct\s*=|^first_code_us\s*=", post.read_text(), re.MULTILINE)
+    return judge(log, deck, record, bool(post_ok))
+
+
+def section(commit, label, results):
+    title = f"{label}, commit {commit}"
+    stopped = sum(1 for _, _, (result, _) in results if result == "stopped")
+    lines = [
+        title,
+        "-" * len(title),
+        "",
+        f"{len(results) - stopped} of {len(results)} runs completed, {stopped} stopped.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Bench",
+        "     - Run",
+        "     - Result",
+    ]
+    for bench, name, (result, time) in results:
+        text = f"stopped at {time * 1e6:.3f} us" if result == "stopped" else f"completed ({time * 1e6:.1f} us)"
+        lines += [f"   * - {bench}", f"     - {name}", f"     - {text}"]
+    return "\n".join(lines) + "\n"
+
+
+def merge(document, commit, new_section):
+    """The document with the section of this commit replaced or added at the end."""
+    parts = re.split(r"(?m)^(?=[^\n]*, commit [0-9a-f]+\n-+\n)", document)
+    kept = [part for part in parts if not re.match(rf"[^\n]*, commit {re.escape(commit)}\n", part)]
+    text = "".join(kept).rstrip("\n") + "\n\n" + new_section
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="output folder of the screen's signoff sim runs")
+    parser.add_argument("--commit", required=True)
+    parser.add_argument("--label", required=True)
+    parser.add_argument("--doc", required=True, help="document that collects the screens")
+    args = parser.parse_args(argv)
+
+    found = runs(args.folder)
+    if not found:
+        print(f"stop screen: no runs under {args.folder}", file=sys.stderr)
+        return 1
+    results = []
+    for bench, name, path in found:
+        try:
+            results.append((bench, name, read_run(path)))
+        except (OSError, ScreenError) as error:
+            print(f"stop screen: {path}: {error}", file=sys.stderr)
+            return 1
+
+    doc = pathlib.Path(args.doc)
+    document = doc.read_text() if doc.exists() else ""
+    doc.write_text(merge(document, args.commit, section(args.commit, args.label, results)))
+    stopped = sum(1 for _, _, (result, _) in results if result == "stopped")
+    print(f"stop screen: {len(results) - stopped} of {len(results)} runs completed, {stopped} stopped")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

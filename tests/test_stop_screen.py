@@ -1,0 +1,90 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
+
+import stop_screen  # noqa: E402
+
+STOP_LOG = (
+    "doAnalyses: TRAN:  Timestep too small; time = 7.10305e-06, timestep = 1.25e-20: "
+    'trouble with node "vinp"\n\ntran simulation(s) aborted\n'
+)
+
+
+def test_stop_gives_its_time():
+    assert stop_screen.judge(STOP_LOG) == ("stopped", pytest.approx(7.10305e-06))
+
+
+def test_stop_wins_over_end_line():
+    log = STOP_LOG + "transient ran to 7.10305E-06 of 4E-05 s\n"
+    assert stop_screen.judge(log)[0] == "stopped"
+
+
+def test_end_line_completes():
+    assert stop_screen.judge("transient ran to 4E-05 of 4E-05 s\n") == ("completed", pytest.approx(4e-5))
+
+
+def test_short_end_without_stop_fails():
+    with pytest.raises(stop_screen.ScreenError):
+        stop_screen.judge("transient ran to 3E-05 of 4E-05 s\n")
+
+
+def test_abort_without_stop_fails():
+    with pytest.raises(stop_screen.ScreenError):
+        stop_screen.judge("tran simulation(s) aborted\n")
+
+
+def test_cut_deck_judged_by_record():
+    deck = ".param t_cut = 0\n.param t_cut=40u\n"
+    record = "0 1e-6\n2e-05 1e-6\n4e-05 1e-6\n"
+    assert stop_screen.judge("", deck, record) == ("completed", pytest.approx(4e-5))
+    with pytest.raises(stop_screen.ScreenError):
+        stop_screen.judge("", deck, "0 1e-6\n2e-05 1e-6\n")
+
+
+def test_whole_deck_needs_codes():
+    record = "0 1e-6\n1e-04 1e-6\n"
+    assert stop_screen.judge("", ".param t_cut = 0\n", record, post_ok=True)[0] == "completed"
+    with pytest.raises(stop_screen.ScreenError):
+        stop_screen.judge("", ".param t_cut = 0\n", record, post_ok=False)
+
+
+def test_missing_or_garbled_record_fails():
+    with pytest.raises(stop_screen.ScreenError):
+        stop_screen.judge("", ".param t_cut=40u\n", None)
+    with pytest.raises(stop_screen.ScreenError):
+        stop_screen.judge("", ".param t_cut=40u\n", "time value\n")
+    with pytest.raises(stop_screen.ScreenError):
+        stop_screen.judge("", ".param t_cut=40u\n", "")
+
+
+def test_spice_numbers():
+    assert stop_screen.spice_number("40u") == pytest.approx(4e-5)
+    assert stop_screen.spice_number("4e-05") == pytest.approx(4e-5)
+    with pytest.raises(stop_screen.ScreenError):
+        stop_screen.spice_number("40us")
+
+
+def test_section_replaced_for_its_commit_only():
+    first = stop_screen.section("aaaa111", "Before", [("conversion", "tt_a", ("stopped", 1e-6))])
+    second = stop_screen.section("bbbb222", "After", [("conversion", "tt_a", ("completed", 4e-5))])
+    document = stop_screen.merge("Intro\n=====\n", "aaaa111", first)
+    document = stop_screen.merge(document, "bbbb222", second)
+    again = stop_screen.section("aaaa111", "Before", [("conversion", "tt_a", ("completed", 4e-5))])
+    document = stop_screen.merge(document, "aaaa111", again)
+    assert document.startswith("Intro\n=====\n")
+    assert document.count("commit aaaa111") == 1
+    assert document.count("commit bbbb222") == 1
+    assert "stopped at 1.000 us" not in document
+    assert "1 of 1 runs completed, 0 stopped." in document
+
+
+def test_runs_found_in_output_tree(tmp_path):
+    run = tmp_path / "cut" / "spec" / "conversion" / "tt_t_cut_40u_vin_fs_0.1"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("transient ran to 4E-05 of 4E-05 s\n")
+    assert stop_screen.runs(tmp_path) == [("conversion", "tt_t_cut_40u_vin_fs_0.1", run)]
+    assert stop_screen.read_run(run) == ("completed", pytest.approx(4e-5))
+    assert stop_screen.main([str(tmp_path / "none"), "--commit", "c", "--label", "x", "--doc", str(tmp_path / "d.rst")]) == 1
