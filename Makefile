@@ -3,7 +3,7 @@ CONFIG := signoff/eupslice.toml
 VVP := build/rtl/eupslice_ctrl.vvp
 RTL := rtl/eupslice_ctrl.sv rtl/eupslice_ctrl_cosim.sv
 
-.PHONY: all rtl gmid ideal sim sweep screen check signoff clean
+.PHONY: all rtl gmid ideal sim sweep screen crossed check signoff clean
 
 all: rtl gmid
 
@@ -43,6 +43,14 @@ screen: rtl
 	signoff sim $(CONFIG) conversion -j 5 --corner tt --at vin_fs=0 --samples 6 --out build/screen/mismatch > build/screen_mismatch.log 2>&1; \
 	wait
 	$(PYTHON) scripts/stop_screen.py build/screen --commit $$(git rev-parse --short HEAD) --label "$(SCREEN_LABEL)" --doc doc/stop_screen.rst
+
+# Each block's shortest bench and one conversion at the crossings of process,
+# supply, temperature and passives, outside CI; the results are recorded in
+# the crossed corners document
+CROSSED := fast_hot_low,slow_cold_high,slow_fast_passives,fast_slow_passives,slow_hot,fast_cold
+crossed: rtl
+	-signoff sim benches/design.toml ota1_loop ota2_loop noise supply_ramp comparator_decide clockgen_phases -j 8 --corner $(CROSSED) --out build/crossed/blocks
+	-signoff sim benches/design.toml conversion -j 6 --corner $(CROSSED) --at vin_fs=0.7 --samples 0 --out build/crossed/conversion
 
 check: rtl
 	$(PYTHON) -m pytest -q tests
