@@ -19,6 +19,8 @@ set xtrtol=7
 tran 2n $&t_stop 0 5n
 let t_reached = time[length(time) - 1]
 echo "transient ran to $&t_reached of $&t_stop s"
+* cost of the run, for the run-time table
+rusage traniter tranpoints trantime
 let v1_diff = v(xdut.v1p) - v(xdut.v1n)
 
 let ibias = -i(vtest)
