@@ -73,11 +73,23 @@ def settle_time(time, value, start, band=0.01, tail=0.1, minimum=None):
     return t0 + (t1 - t0) * (e0 - limit) / (e0 - e1) - start
 
 
+def worst_settle(cases, band=0.01, tail=0.1, minimum=None):
+    """Longest settling time over (time, value, start) cases, with each case's own time."""
+    if not cases:
+        raise SettleError("no case to judge")
+    times = [settle_time(time, value, start, band, tail, minimum) for time, value, start in cases]
+    return max(times), times
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Settling time of one column of an ngspice wrdata file.")
-    parser.add_argument("file", help="wrdata file; a relative name is taken from $SIGNOFF_DIR when it is set")
+    parser = argparse.ArgumentParser(
+        description="Settling time of one column of ngspice wrdata files; with several files, the longest."
+    )
+    parser.add_argument("files", nargs="+", metavar="file",
+                        help="wrdata file; a relative name is taken from $SIGNOFF_DIR when it is set")
     parser.add_argument("--column", type=int, default=1, help="signal column, time is column 0 (default 1)")
-    parser.add_argument("--start", type=float, default=0.0, help="time of the step, s (default 0)")
+    parser.add_argument("--start", type=float, nargs="+", default=[0.0],
+                        help="time of the step in each file, s, or one time for all (default 0)")
     parser.add_argument("--band", type=float, default=0.01, help="settling band as a fraction (default 0.01)")
     parser.add_argument("--tail", type=float, default=0.1, help="share of the run that gives the final value")
     parser.add_argument("--min", type=float, default=None, dest="minimum", help="least acceptable final value")
@@ -85,20 +97,30 @@ def main(argv=None):
     parser.add_argument("--name", default="settle_us", help="figure name (default settle_us)")
     args = parser.parse_args(argv)
 
-    path = args.file
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if run_dir and not os.path.isabs(path):
-        path = os.path.join(run_dir, path)
     if args.column < 1:
         print("settle: column 0 is time", file=sys.stderr)
         return 1
+    starts = args.start
+    if len(starts) == 1:
+        starts = starts * len(args.files)
+    if len(starts) != len(args.files):
+        print(f"settle: {len(args.files)} files but {len(starts)} start times", file=sys.stderr)
+        return 1
+
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    paths = [os.path.join(run_dir, path) if run_dir and not os.path.isabs(path) else path for path in args.files]
     try:
-        time, value = load(path, args.column)
-        seconds = settle_time(time, value, args.start, args.band, args.tail, args.minimum)
+        cases = [load(path, args.column) + (start,) for path, start in zip(paths, starts)]
+        worst, times = worst_settle(cases, args.band, args.tail, args.minimum)
     except SettleError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
-    print(f"{args.name} = {seconds * UNITS[args.unit]:.4g}")
+
+    # Each case goes to stderr, so only the worst is printed as the figure.
+    if len(times) > 1:
+        for path, seconds in zip(args.files, times):
+            print(f"settle: {path} {seconds * UNITS[args.unit]:.4g} {args.unit}", file=sys.stderr)
+    print(f"{args.name} = {worst * UNITS[args.unit]:.4g}")
     return 0
 
 

@@ -133,3 +133,76 @@ def test_short_file_fails(tmp_path, capsys):
     path = write(tmp_path / "wave.txt", exponential()[:2])
     assert settle.main([str(path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+# WORST OF SEVERAL CASES
+
+def late_case(delay=20e-6, tau=2 * TAU):
+    """The same step starting delay later, with its own time constant."""
+    return exponential(tau=tau, start=START + delay, stop=60e-6)
+
+
+@pytest.mark.parametrize("late_first", [False, True])
+def test_longer_case_gives_the_figure_in_either_order(tmp_path, monkeypatch, capsys, late_first):
+    write(tmp_path / "together.txt", exponential())
+    write(tmp_path / "late.txt", late_case())
+    files = ["together.txt", "late.txt"]
+    starts = [str(START), str(START + 20e-6)]
+    if late_first:
+        files.reverse()
+        starts.reverse()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status = settle.main(files + ["--start"] + starts + ["--name", "bias_settle_us"])
+    name, value = capsys.readouterr().out.split(" = ")
+    assert status == 0 and name == "bias_settle_us"
+    assert float(value) == pytest.approx(2 * TAU * math.log(100) * 1e6, rel=2e-3)
+
+
+@pytest.mark.parametrize("late_first", [False, True])
+def test_worst_settle_picks_the_longer_case(late_first):
+    early = columns(exponential(tau=3 * TAU, stop=60e-6))
+    late = columns(late_case(tau=TAU))
+    cases = [early + (START,), late + (START + 20e-6,)]
+    if late_first:
+        cases.reverse()
+    worst, times = settle.worst_settle(cases)
+    assert worst == pytest.approx(3 * TAU * math.log(100), rel=2e-3)
+    assert sorted(times)[0] == pytest.approx(TAU * math.log(100), rel=2e-3)
+
+
+def test_each_case_counts_from_its_own_start():
+    time, value = columns(late_case(tau=TAU))
+    worst, _ = settle.worst_settle([(time, value, START + 20e-6)])
+    assert worst == pytest.approx(TAU * math.log(100), rel=2e-3)
+
+
+def test_one_missing_case_fails(tmp_path, capsys):
+    path = write(tmp_path / "together.txt", exponential())
+    assert settle.main([str(path), str(tmp_path / "late.txt"), "--start", "0", "20e-6"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_one_garbled_case_fails(tmp_path, capsys):
+    good = write(tmp_path / "together.txt", exponential())
+    bad = write(tmp_path / "late.txt", late_case())
+    bad.write_text(bad.read_text()[:3000] + "2.0e-05 **\n")
+    assert settle.main([str(good), str(bad), "--start", "0", "20e-6"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_late_case_that_never_starts_fails(tmp_path, capsys):
+    good = write(tmp_path / "together.txt", exponential())
+    dead = write(tmp_path / "late.txt", [(index * 10 * STEP, 1e-12) for index in range(6001)])
+    assert settle.main([str(good), str(dead), "--start", "0", "20e-6", "--min", "0.2e-6"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_start_times_that_do_not_match_the_files_fail(tmp_path, capsys):
+    path = write(tmp_path / "together.txt", exponential())
+    assert settle.main([str(path), str(path), "--start", "0", "1e-6", "2e-6"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_no_case_fails():
+    with pytest.raises(settle.SettleError, match="no case"):
+        settle.worst_settle([])
