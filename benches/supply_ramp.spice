@@ -2,17 +2,25 @@ bias start-up under a 10 us supply ramp, power-down held low
 
 .param t_ramp = 10u
 .param t_stop = 60u
+.param t_dig = 0
 
 * SUPPLIES
 * The loads ramp with the bias, on their own source so that i(vana) is the bias block alone.
+* vdd_dig ramps with the others, or from t_dig once vdd_ana has settled.
 vana vdd_ana 0 pwl(0 0 {t_ramp} {vdd})
 vload vdd_load 0 pwl(0 0 {t_ramp} {vdd})
+vdig vdd_dig 0 pwl(0 0 {t_dig} 0 {t_dig + t_ramp} {vdd})
 
 * POWER-DOWN
-* pd_b comes from a kit inverter on the ramping supply, as in the top level.
+* pd_b comes from the pin through a buffer and an inverter on vdd_dig, as in the top level,
+* so the bias is held off until vdd_dig is up.
 vpd pd_src 0 0
 rpd pd_src pd 1k
-xipd pd_b pd vdd_ana 0 sg13g2_inv_2
+xbpd pd_int pd vdd_dig 0 sg13g2_buf_2
+xipd pd_b pd_int vdd_dig 0 sg13g2_inv_2
+cw_pd pd 0 1p       $ pad and ESD
+cw_pd_int pd_int 0 20f
+cw_pd_b pd_b 0 20f
 
 xdut pd pd_b ib1 ib2 ibtest vcmi vdd_ana 0 bias
 
@@ -29,13 +37,21 @@ cvcmi vcmi 0 300f
 
 .control
 set num_threads=1
-tran 10n 60u 0 20n
 set wr_singlescale
-wrdata supply_ramp.txt i(vtest)
 
-* FINAL VALUES
+* ALL SUPPLIES TOGETHER
+tran 10n 60u 0 20n
+wrdata supply_ramp.txt i(vtest)
 meas tran ibtest_final avg i(vtest) from=55u to=60u
 meas tran supply_final avg i(vana) from=55u to=60u
 meas tran vcmi_final avg v(vcmi) from=55u to=60u
+
+* VDD_DIG LAST
+* The post script counts this case's settling from 20 us, the start of the vdd_dig ramp.
+alterparam t_dig = 20u
+reset
+tran 10n 60u 0 20n
+wrdata supply_ramp_dig_last.txt i(vtest)
+meas tran ibtest_dig_last avg i(vtest) from=55u to=60u
 .endc
 .end
