@@ -26,6 +26,17 @@ xbpd pd_int pd vdd_dig vss sg13g2_buf_2
 xipd pd_b pd_int vdd_dig vss sg13g2_inv_2
 xbd d d_int vdd_dig vss sg13g2_buf_1
 
+* REFERENCE DECOUPLING
+* The package's 1.5 nH rings near 1.3 GHz against these capacitors. Each has an rppd in
+* series of about sqrt(L/C) (12.5 Ohm), which damps the ring within a few cycles of it,
+* so a DAC edge does not leave the solver following it for many time points.
+xrd_vrefp vrefp dc_vrefp vss rppd w=20u l=1u      $ 16 Ohm
+xcd_vrefp dc_vrefp vss cap_cmim w=40u l=40u m=4   $ 9.6 pF
+xrd_vrefn vrefn dc_vrefn vss rppd w=20u l=1u
+xcd_vrefn dc_vrefn vss cap_cmim w=40u l=40u m=4
+xrd_vcm vcm dc_vcm vss rppd w=20u l=1u
+xcd_vcm dc_vcm vss cap_cmim w=40u l=40u m=4
+
 * WIRE LOADS
 * Estimates for a block about 250 um across: 0.2 fF/um on M2 to M4.
 cw_rst rst vss 40f
@@ -42,4 +53,7 @@ cw_v1n v1n vss 20f
 cw_v2p v2p vss 15f
 cw_v2n v2n vss 15f
 cw_vcmi vcmi vss 40f
+cw_dc_vrefp dc_vrefp vss 5f
+cw_dc_vrefn dc_vrefn vss 5f
+cw_dc_vcm dc_vcm vss 5f
 .ends eupslice

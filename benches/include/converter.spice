@@ -6,19 +6,41 @@ vana vdd_ana 0 pwl(0 0 {t_ramp} {vdd})
 vdig vdd_dig 0 pwl(0 0 {t_ramp} {vdd})
 
 * REFERENCE AND COMMON MODE
-* Board reference buffer: 50 Ohm with 100 nF decoupling, seen as 50 Ohm at these rates.
+* Board buffer of 1 Ohm with 100 nF, then 0.3 Ohm and 1.5 nH of package and a 1 pF pad.
+* The on-chip decoupling is in the top level.
 vrp vrp_src 0 pwl(0 0 {t_ramp} {vcm + vref / 2})
+rrp vrp_src vrp_board 1
+crp vrp_board 0 100n
+rrp_pkg vrp_board vrp_pkg 0.3
+lrp_pkg vrp_pkg vrefp 1.5n
+cpad_rp vrefp 0 1p
 vrn vrn_src 0 pwl(0 0 {t_ramp} {vcm - vref / 2})
+rrn vrn_src vrn_board 1
+crn vrn_board 0 100n
+rrn_pkg vrn_board vrn_pkg 0.3
+lrn_pkg vrn_pkg vrefn 1.5n
+cpad_rn vrefn 0 1p
 vcms vcm_src 0 pwl(0 0 {t_ramp} {vcm})
-rrp vrp_src vrefp 50
-rrn vrn_src vrefn 50
-rcm vcm_src vcm 50
+rcm vcm_src vcm_board 1
+ccm vcm_board 0 100n
+rcm_pkg vcm_board vcm_pkg 0.3
+lcm_pkg vcm_pkg vcm 1.5n
+cpad_cm vcm 0 1p
 
-* CLOCK AND RESET
-vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n {period / 2 - 1n} {period})
-rclk clk_src clk 1k
+* INPUT PINS
+* Pad and ESD behind the deck's 1 kOhm multiplexer source
+cpad_inp vinp 0 1.5p
+cpad_inn vinn 0 1.5p
+
+* CLOCK, RESET AND POWER-DOWN
+* The clock comes from a 50 Ohm driver with 0.5 ns edges. Each pin has 1 pF of pad.
+vclk clk_src 0 pulse(0 {vdd} 100n 0.5n 0.5n {period / 2 - 0.5n} {period})
+rclk clk_src clk 50
+cpad_clk clk 0 1p
 vrst rst_n_src 0 pwl(0 0 200n 0 201n {vdd})
 rrst rst_n_src rst_n 1k
+cpad_rst rst_n 0 1p
+cpad_pd pd 0 1p
 
 * CONVERTER
 .include $ROOT/circuits/int1_core.spice
