@@ -14,13 +14,17 @@ vrps vrps 0 {vcm+vref/2}
 rrp vrps vrefp 1k
 vrns vrns 0 {vcm-vref/2}
 rrn vrns vrefn 1k
-vcmis vcmis 0 0.3
-rcmi vcmis vcmi 1k
-xdc_vcmi vcmi 0 cap_cmim w=25u l=25u
 vins vins 0 {vcm}
 rinp vins vinp 1k
 rinn vins vinn 1k
-ib1 ib1 0 2u
+
+* BIAS
+* The bias block makes vcmi and ib1 as on chip, powered up from the bench supply.
+vpd pd 0 0
+vpdb pd_b 0 {vdd}
+xbias pd pd_b ib1 ib2 ibtest vcmi vdd 0 bias
+xl_ib2 ib2 ib2 vdd vdd sg13_lv_pmos w=6u l=3u as=2.04p ad=2.04p ps=12.68u pd=12.68u     $ ota2's bias diode
+xl_ibtest ibtest ibtest vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ a second channel's bias input
 
 * FROZEN CLOCKS AND CONTROLS
 vp1 p1s 0 {vdd*ph1}
@@ -75,12 +79,16 @@ izn 0 on dc 0 ac {0.5*ki*kn}
 * OPERATING POINT AIDS
 * In a frozen phase the summing nodes and vctrl hold charge only. These resistors give .op
 * the levels that the switched circuit reaches, and are far above every impedance at 1 kHz.
+* bcmfb is the one behavioural source. It only sets vctrl's operating point, because its
+* 10 MOhm path into the gate load of vctrl opens far below the common-mode crossover.
 rfp sp v1p 1G
 rfn sn v1n 1G
 rgp sp vcmi 10Meg
 rgn sn vcmi 10Meg
 bcmfb cmref 0 v = v(xperiphery.vbref) + (v(v1p) + v(v1n))/2 - v(vcm)
 rcmfb cmref vctrl 10Meg
+* .op starts the outputs at vcm, where the CMFB holds them.
+.nodeset v(v1p)={vcm} v(v1n)={vcm} v(op)={vcm} v(on)={vcm}
 
 * NEXT STAGES
 * int2 samples v1 on 0.1 pF and the summer on 60 fF, both in phi1 through gates near 50 kOhm.
@@ -104,60 +112,84 @@ cw_l2p l2p 0 3f     $ wire load estimate
 cw_l2n l2n 0 3f     $ wire load estimate
 cw_lsp lsp 0 3f     $ wire load estimate
 cw_lsn lsn 0 3f     $ wire load estimate
+* Both switches of each capacitor are open in phi2, so its plates float. These paths give
+* .op their levels and carry nothing at the loop's frequencies.
+rop_l2p l2p v1p 1G
+rop_l2n l2n v1n 1G
+rop_t2p t2p vcmi 1G
+rop_t2n t2n vcmi 1G
+rop_lsp lsp v1p 1G
+rop_lsn lsn v1n 1G
+rop_tsp tsp vcmi 1G
+rop_tsn tsn vcmi 1G
+
+* TOP-LEVEL WIRES
+cw_v1p v1p 0 20f
+cw_v1n v1n 0 20f
+cw_vcmi vcmi 0 40f
 
 .control
 set num_threads=1
-let pm = vector(8)
-let gain = vector(8)
-let ugf = vector(8)
+let pm = vector(16)
+let gain = vector(16)
+let ugf = vector(16)
 let case = 0
 
 * CASES
-* 0-3 differential, 4-7 common mode; in each, four then one slice, phi2 then phi1
+* 0-7 differential, 8-15 common mode; in each, chop low then high, four then one slice,
+* phi2 then phi1
 foreach mode -1 1
-  foreach slices 1 0
-    foreach phase 2 1
-      if $phase = 2
-        alterparam ph1=0
-        alterparam ph2=1
-      else
-        alterparam ph1=1
-        alterparam ph2=0
-      end
-      alterparam sle=$slices
-      alterparam kn=$mode
+  foreach chopping 0 1
+    foreach slices 1 0
+      foreach phase 2 1
+        if $phase = 2
+          alterparam ph1=0
+          alterparam ph2=1
+        else
+          alterparam ph1=1
+          alterparam ph2=0
+        end
+        alterparam chopv=$chopping
+        alterparam sle=$slices
+        alterparam kn=$mode
 
-      alterparam kv=1
-      alterparam ki=0
-      reset
-      ac dec 20 100 10g
-      let va = v(op) + $mode * v(on)
-      let vb = v(v1p) + $mode * v(v1n)
-      let vin = v(gpc) - v(gn)
-      let tv = -va/vb
-      let aol = (va/vin)
-      set vplot = $curplot
+        alterparam kv=1
+        alterparam ki=0
+        reset
+        ac dec 20 100 10g
+        let va = v(op) + $mode * v(on)
+        let vb = v(v1p) + $mode * v(v1n)
+        let vin = v(gpc) - v(gn)
+        let tv = -va/vb
+        let aol = (va/vin)
+        set vplot = $curplot
 
-      alterparam kv=0
-      alterparam ki=1
-      reset
-      ac dec 20 100 10g
-      let ix = -(i(vzp) + $mode * i(vzn))
-      let iy = ix - 1
-      let ti = -iy/ix
-      let tv = {$vplot}.tv
-      let tloop = (tv*ti - 1)/(tv + ti + 2)
-      let tdb = db(tloop)
-      let tph = 180/pi*cph(tloop)
-      meas ac fc when tdb=0 fall=1
-      meas ac phc find tph at=fc
-      let pm[case] = 180 + phc
-      let ugf[case] = fc
-      if $mode = -1
-        let gain[case] = db(abs({$vplot}.aol[0]))
+        alterparam kv=0
+        alterparam ki=1
+        reset
+        ac dec 20 100 10g
+        let ix = -(i(vzp) + $mode * i(vzn))
+        let iy = ix - 1
+        let ti = -iy/ix
+        let tv = {$vplot}.tv
+        let tloop = (tv*ti - 1)/(tv + ti + 2)
+        let tdb = db(tloop)
+        let tph = 180/pi*cph(tloop)
+
+        * A failed meas keeps the value it finds, so both start from values that fail the
+        * margin rows: a case without a 0 dB crossing gives -180 degrees.
+        let fc = -1
+        let phc = -360
+        meas ac fc when tdb=0 fall=1
+        meas ac phc find tph at=fc
+        let pm[case] = 180 + phc
+        let ugf[case] = fc
+        if $mode = -1
+          let gain[case] = db(abs({$vplot}.aol[0]))
+        end
+        let case = case + 1
+        destroy {$vplot}
       end
-      let case = case + 1
-      destroy {$vplot}
     end
   end
 end
@@ -166,6 +198,7 @@ end
 * v1 left by the offset current of four slices in the output-side reset switches
 alterparam ph1=0
 alterparam ph2=1
+alterparam chopv=0
 alterparam sle=1
 alterparam kv=0
 alterparam ki=0
@@ -176,11 +209,16 @@ op
 let reset_residue_uv = 1e6 * (v(v1p) - v(v1n))
 
 * RESULTS
-let pm_four_deg = min(pm[0], pm[1])
-let pm_one_deg = min(pm[2], pm[3])
-let gain_four_db = min(gain[0], gain[1])
-let gain_one_db = min(gain[2], gain[3])
-let cm_pm_deg = min(min(pm[4], pm[5]), min(pm[6], pm[7]))
+let pm_four_deg = min(min(pm[0], pm[1]), min(pm[4], pm[5]))
+let pm_one_deg = min(min(pm[2], pm[3]), min(pm[6], pm[7]))
+let gain_four_db = min(min(gain[0], gain[1]), min(gain[4], gain[5]))
+let gain_one_db = min(min(gain[2], gain[3]), min(gain[6], gain[7]))
+let cm_pm_deg = pm[8]
+let k = 9
+while k < 16
+  let cm_pm_deg = min(cm_pm_deg, pm[k])
+  let k = k + 1
+end
 print pm ugf gain
 print pm_one_deg pm_four_deg gain_one_db gain_four_db cm_pm_deg reset_residue_uv
 .endc
