@@ -11,13 +11,13 @@ second integrator loop gain, differential and common mode, in phi2 and phi1
 vana vdd_ana 0 {vdd}
 vcm_src vcm_s 0 {vcm}
 rcm vcm_s vcm 1k
-vcmi_src vcmi_s 0 0.3
-rcmi vcmi_s vcmi 1k
-xcdec vcmi 0 cap_cmim w=30u l=30u
-* ib2 as the bias block delivers it, from an NMOS mirror
-iref vdd_ana ibias 1u
-xmref ibias ibias 0 0 sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmib2 ib2 ibias 0 0 sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* BIAS
+* The bias block makes vcmi and ib2 as on chip, powered up from the bench supply.
+vpdb pd_b 0 {vdd}
+xbias pd pd_b ib1 ib2 ibtest vcmi vdd_ana 0 bias
+xl_ib1 ib1 ib1 vdd_ana vdd_ana sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u     $ int1's bias diode
+xl_ibtest ibtest ibtest vdd_ana vdd_ana sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ a second channel's bias input
 
 * PHASE LEVELS
 vphi1 phi1_s 0 {vdd * (1 - phase2)}
@@ -54,6 +54,13 @@ xnetwork v1p v1n vcm vcmi v2p v2n sum_p sum_n vcmfb vbnref phi1 phi1_b phi1e phi
 xsum vinp vinn v1p v1n v2p v2n vcm vcmi sump sumn phi1 phi1_b phi2 phi2_b vdd_ana 0 ffsum
 xcomp sump sumn clkc phi2 pd d d_b dacp dacp_b dacn dacn_b vdd_ana 0 comparator
 
+* TOP-LEVEL WIRES
+cw_v1p v1p 0 20f
+cw_v1n v1n 0 20f
+cw_v2p v2p 0 15f
+cw_v2n v2n 0 15f
+cw_vcmi vcmi 0 40f
+
 * LOOP PROBES
 * The loop gain comes from Tian's method. One run injects a voltage in series with each OTA output
 * and a second run a current into the network side, so the loop is never opened.
@@ -64,10 +71,11 @@ iprobe_n 0 v2n dc 0 ac {iinj * (mode_dm ? -0.5 : 1)}
 
 * OPERATING POINT
 * The summing nodes and vcmfb hold only charge. 100 MOhm paths give them the operating point that the
-* switched circuit settles to (summing nodes 0.3 V below the outputs, vcmfb at vbnref plus the output
-* common-mode error) and are open well below the crossover frequencies.
-vshift_p dc_p sum_p dc 0.3
-vshift_n dc_n sum_n dc 0.3
+* switched circuit settles to (summing nodes at vcmi with the outputs at vcm, vcmfb at vbnref plus the
+* output common-mode error) and are open well below the crossover frequencies. The behavioural sources
+* only set these levels, through their 100 MOhm paths, and vcmi is the bias block's at each temperature.
+bshift_p dc_p sum_p v = v(vcm) - v(vcmi)
+bshift_n dc_n sum_n v = v(vcm) - v(vcmi)
 rdc_p v2p dc_p 100meg
 rdc_n v2n dc_n 100meg
 bcmfb cmfb_set 0 v = v(vbnref) + 0.5 * (v(v2p) + v(v2n)) - {vcm}
