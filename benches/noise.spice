@@ -14,13 +14,18 @@ vrps vrps 0 {vcm+vref/2}
 rrp vrps vrefp 50
 vrns vrns 0 {vcm-vref/2}
 rrn vrns vrefn 50
-vcmis vcmis 0 0.3
-rcmi vcmis vcmi 1k
-xdc_vcmi vcmi 0 cap_cmim w=25u l=25u
 vins vins 0 {vcm} ac 1
 rinp vins vinp 50
 rinn vins vinn 50
-ib1 ib1 0 2u
+
+* BIAS
+* The bias block makes vcmi and ib1 as on chip, powered up from the bench supply, so its
+* noise is in the estimate.
+vpd pd 0 0
+vpdb pd_b 0 {vdd}
+xbias pd pd_b ib1 ib2 ibtest vcmi vdd 0 bias
+xl_ib2 ib2 ib2 vdd vdd sg13_lv_pmos w=6u l=3u as=2.04p ad=2.04p ps=12.68u pd=12.68u     $ ota2's bias diode
+xl_ibtest ibtest ibtest vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ a second channel's bias input
 
 * FROZEN CLOCKS AND CONTROLS
 * phi2 state holds d = 1 (dacp high) and chop low.
@@ -54,7 +59,7 @@ xperiphery vinp vinn vrefp vrefn vcm vcmi ib1 v1p v1n bp bn tp tn sp sn gp gn vb
 * OPERATING POINT AIDS
 * The summing nodes and vctrl hold charge only. These noiseless resistors give .op the levels
 * that the switched circuit reaches, and open to 1 TOhm in the small-signal analysis, so their
-* corner lies far below 1 kHz.
+* corner lies far below 1 kHz. bcmfb is the one behavioural source and only sets vctrl's level.
 rfp sp v1p 1G ac=1T noisy=0
 rfn sn v1n 1G ac=1T noisy=0
 rgp sp vcmi 10Meg ac=1T noisy=0
@@ -73,6 +78,11 @@ xcs2n t2n l2n cap_cmim w=8.12u l=8.12u
 xm_t2n t2n phi1e vcmi 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 cw_l2p l2p 0 3f     $ wire load estimate
 cw_l2n l2n 0 3f     $ wire load estimate
+
+* TOP-LEVEL WIRES
+cw_v1p v1p 0 20f
+cw_v1n v1n 0 20f
+cw_vcmi vcmi 0 40f
 
 * OUTPUT
 * Differential voltage across Cs1, top plate minus bottom plate

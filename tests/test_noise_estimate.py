@@ -142,6 +142,7 @@ def test_phi1_noise_is_2kt_over_cs1(tmp_path):
         "* phi1 noise across Cs1",
         header,
         f".include {ROOT / 'circuits' / 'ota_slice.spice'}",
+        f".include {ROOT / 'circuits' / 'bias.spice'}",
         body,
         ".control",
         "op",
