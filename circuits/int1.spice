@@ -77,13 +77,10 @@ xm_cm8n crn_c phi2 vctrl vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.
 xm_cm8p crn_c phi2_b vctrl vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * LOCAL BIAS
-* Each diode has an always-on replica of the slice enable switch at its source.
-xm_rtail sbt vss vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm_dtail ib1 ib1 sbt vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u           $ ib1 diode, 2 uA
+xm_dtail ib1 ib1 vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u           $ ib1 diode, 2 uA
 xm_btn vbn ib1 vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ 1.2 uA
 xm_rcas vbn vbsc rmid vss sg13_lv_nmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u    $ sink cascode replica, so the mirror sees the sink Vds
-xm_dsink rmid vbn sbn vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ one sink finger, each sink is 5 x
-xm_rsink sbn vdd vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xm_dsink rmid vbn vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ one sink finger, each sink is 5 x
 xm_btsc vbsc ib1 vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ 0.6 uA
 xm_dsc vbsc vbsc vss vss sg13_lv_nmos w=0.15u l=2.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u          $ sinks at Vds 0.13 V
 xm_btcn vbcn ib1 vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ 0.6 uA
@@ -91,10 +88,10 @@ xm_dcn vbcn vbcn vss vss sg13_lv_nmos w=0.15u l=7.5u as=0.051p ad=0.051p ps=0.98
 xm_bcp vbcp vbn vss vss sg13_lv_nmos w=0.55u l=2u as=0.187p ad=0.187p ps=1.78u pd=1.78u        $ 0.4 uA
 xm_dcp vbcp vbcp vdd vdd sg13_lv_pmos w=0.15u l=3u as=0.051p ad=0.051p ps=0.98u pd=0.98u        $ load sources at Vds 0.2 to 0.3 V
 xm_bref vbref vbn vss vss sg13_lv_nmos w=0.55u l=2u as=0.187p ad=0.187p ps=1.78u pd=1.78u       $ 0.45 uA
-xm_rtop sbr vss vdd vdd sg13_lv_pmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xm_dref vbref vbref sbr vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ load source density, output common mode within 10 mV of vcm
-xdc_vbn vbn vss cap_cmim w=6u l=6u        $ bias decoupling
-xdc_vbtail vdd ib1 cap_cmim w=6u l=6u
+xm_dref vbref vbref vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ load source density, output common mode within 10 mV of vcm
+* Slices 1 to 3 take their gate charge from ib1 and vbn when they turn on in cycle 0.
+xdc_vbn vbn vss cap_cmim w=18u l=18u      $ 0.5 pF
+xdc_vbtail vdd ib1 cap_cmim w=18u l=18u   $ 0.5 pF
 xdc_vbcn vbcn vss cap_cmim w=11.5u l=11.5u   $ 0.2 pF, absorbs the gate charge of a slice turning on
 xdc_vbcp vdd vbcp cap_cmim w=11.5u l=11.5u
 

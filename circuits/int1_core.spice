@@ -3,9 +3,18 @@
 * SLICES
 * Slice 0 is always on. Slices 1 to 3 follow sl_en.
 x0 gp gn op on vbtail vbn vbsc vbcn vbcp vctrl vdd vss chop chop_b vdd vss ota_slice
-x1 gp gn op on vbtail vbn vbsc vbcn vbcp vctrl sl_en sl_en_b chop chop_b vdd vss ota_slice
-x2 gp gn op on vbtail vbn vbsc vbcn vbcp vctrl sl_en sl_en_b chop chop_b vdd vss ota_slice
-x3 gp gn op on vbtail vbn vbsc vbcn vbcp vctrl sl_en sl_en_b chop chop_b vdd vss ota_slice
+x1 gp gn op on vbtail vbn vbsc vbcn vbcp vctrl sl_en sl_en_b chsl chsl_b vdd vss ota_slice
+x2 gp gn op on vbtail vbn vbsc vbcn vbcp vctrl sl_en sl_en_b chsl chsl_b vdd vss ota_slice
+x3 gp gn op on vbtail vbn vbsc vbcn vbcp vctrl sl_en sl_en_b chsl chsl_b vdd vss ota_slice
+
+* CHOP OF SLICES 1 TO 3
+* While sl_en is low chsl and chsl_b are both held low, so the off slices' choppers stand still.
+xm_chsn chsl sl_en chop vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ 2 kOhm into 50 fF of chopper gates
+xm_chsp chsl sl_en_b chop vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_chsoff chsl sl_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_chsbn chsl_b sl_en chop_b vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_chsbp chsl_b sl_en_b chop_b vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_chsboff chsl_b sl_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * SAMPLING CAPACITORS
 * Cs1 is four 0.1 pF units a side and Ci1 twelve, so both map onto one common-centroid array.
@@ -56,4 +65,6 @@ cw_gn gn vss 6f $ wire load estimate
 cw_op op vss 12f $ wire load estimate
 cw_on on vss 12f $ wire load estimate
 cw_vctrl vctrl vss 10f $ wire load estimate
+cw_chsl chsl vss 10f $ wire load estimate
+cw_chsl_b chsl_b vss 10f $ wire load estimate
 .ends int1_core
