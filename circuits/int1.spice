@@ -90,8 +90,8 @@ xm_dcp vbcp vbcp vdd vdd sg13_lv_pmos w=0.15u l=3u as=0.051p ad=0.051p ps=0.98u 
 xm_bref vbref vbn vss vss sg13_lv_nmos w=0.55u l=2u as=0.187p ad=0.187p ps=1.78u pd=1.78u       $ 0.45 uA
 xm_dref vbref vbref vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ load source density, output common mode within 10 mV of vcm
 * Slices 1 to 3 take their gate charge from ib1 and vbn when they turn on in cycle 0.
-xdc_vbn vbn vss cap_cmim w=18u l=18u      $ 0.5 pF
-xdc_vbtail vdd ib1 cap_cmim w=18u l=18u   $ 0.5 pF
+xdc_vbn vbn vss cap_cmim w=14u l=14u      $ 0.3 pF, both lines back within 1 mV in 300 ns
+xdc_vbtail vdd ib1 cap_cmim w=14u l=14u   $ 0.3 pF
 xdc_vbcn vbcn vss cap_cmim w=11.5u l=11.5u   $ 0.2 pF, absorbs the gate charge of a slice turning on
 xdc_vbcp vdd vbcp cap_cmim w=11.5u l=11.5u
 
