@@ -1,16 +1,16 @@
 .subckt ota_slice inp inn outp outn vbtail vbn vbsc vbcn vbcp vctrl en en_b chop chop_b vdd vss
 
 * BIAS GATES
-* Off slices have their current source gates opened from the shared lines and pulled to the
-* rails, so nothing on ib1, vbn or vctrl moves when slices 1 to 3 turn off. The pulls on gtail
-* and gload are weak because en_b lags en, and a strong pull would push charge through the
-* still closed PMOS pass onto the line.
+* An off slice opens its current source gates from the shared lines and pulls them to the
+* rails, so ib1, vbn and vctrl see only the passes' own charge when slices 1 to 3 turn off.
+* The pulls on gtail and gload are weak because en_b lags en, and a strong pull would push
+* charge through the still closed PMOS pass onto the line.
 xm_gtn gtail en vbtail vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm_gtp gtail en_b vbtail vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm_gtoff gtail en vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ about 1.5 uA, tail off in 60 ns
+xm_gtoff gtail en vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ tail off within 20 ns
 xm_gsn gsink en vbn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm_gsoff gsink en_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ 0.5 pF of sink gates off in 2 ns
-xm_gln gload en vctrl vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ in the common-mode loop, pole above 100 MHz
+xm_gsoff gsink en_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ 0.5 pF of sink gates off in 1 ns
+xm_gln gload en vctrl vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ in the common-mode loop; 0.5 um left 62 deg of its margin at slow_cold
 xm_glp gload en_b vctrl vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_gloff gload en vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
