@@ -10,7 +10,7 @@ xm_gtp gtail en_b vbtail vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.
 xm_gtoff gtail en vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ tail off within 20 ns
 xm_gsn gsink en vbn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm_gsoff gsink en_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ 0.5 pF of sink gates off in 1 ns
-xm_gln gload en vctrl vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ in the common-mode loop, 0.5 um gave 62 deg of its margin at slow_cold
+xm_gln gload en vctrl vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ in the common-mode loop, 0.5 um gave it 62 deg of margin at slow_cold
 xm_glp gload en_b vctrl vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_gloff gload en vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
