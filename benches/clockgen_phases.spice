@@ -14,8 +14,10 @@ clock phases and non-overlap gaps of the clock generator
 vdig vdd_dig 0 {vdd}
 
 * CLOCK
-vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n {period / 2 - 1n} {period})
-rclk clk_src clk 1k
+* Board driver of 50 Ohm with 0.5 ns edges into 1 pF of pin
+vclk clk_src 0 pulse(0 {vdd} 100n 0.5n 0.5n {period / 2 - 0.5n} {period})
+rclk clk_src clk 50
+cpin clk 0 1p
 
 xdut clk phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b clkc vdd_dig 0 clockgen
 
@@ -78,6 +80,7 @@ meas tran phi2_down when v(phi2)=mid fall=1 from=t_next
 meas tran phi2e_up when v(phi2e)=mid rise=1 from=t_fall
 meas tran phi2e_down when v(phi2e)=mid fall=1 from=t_next
 meas tran clkc_up when v(clkc)=mid rise=1 from=t_fall
+meas tran clkc_low when v(clkc)=lo rise=1 from=t_fall
 meas tran clkc_down when v(clkc)=mid fall=1 from=t_next
 meas tran phi1_next when v(phi1)=mid rise=1 from=t_next
 
@@ -156,6 +159,11 @@ let gap_min_ns = gap12_ns
 if gap21_ns < gap_min_ns
   let gap_min_ns = gap21_ns
 end
+let frozen = off1b
+if off1d > frozen
+  let frozen = off1d
+end
+let freeze_clkc_ns = (clkc_low - frozen) * 1e9
 let clkc_phi2_ns = (phi2_up - clkc_up) * 1e9
 let clkc_phi1_ns = (phi1_next - clkc_down) * 1e9
 let phi1e_lead_ns = (phi1_down - phi1e_down) * 1e9
@@ -173,6 +181,6 @@ let clkc_fall_ns = (clkc_down - clk_next) * 1e9
 let transition_max_ns = slowest * 1e9
 print gap_min_ns gap12_ns gap21_ns clkc_phi2_ns clkc_phi1_ns phi1e_lead_ns phi2e_lead_ns
 print phi1_rise_ns phi1_fall_ns phi1e_rise_ns phi1e_fall_ns phi2_rise_ns phi2_fall_ns phi2e_rise_ns phi2e_fall_ns
-print clkc_rise_ns clkc_fall_ns transition_max_ns
+print clkc_rise_ns clkc_fall_ns freeze_clkc_ns transition_max_ns
 .endc
 .end
