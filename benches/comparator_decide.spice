@@ -14,9 +14,10 @@ vhalf half 0 {vdd/2}
 
 * CLOCKS
 * A short first cycle presets the latch to the opposite decision, the second carries the test input.
-* clkc falls before phi2, as the clock generator orders them at the rising clock.
-vphi1 phi1_s 0 pwl(0n 0 70n 0 71n {vdd} 199n {vdd} 200n 0 299n 0 300n {vdd} 619n {vdd} 620n 0)
-vphi1b phi1b_s 0 pwl(0n {vdd} 70n {vdd} 71n 0 199n 0 200n {vdd} 299n {vdd} 300n 0 619n 0 620n {vdd})
+* The summer's sampling phase (phi1e in the converter) falls just before clkc rises, and clkc falls
+* before phi2, as the clock generator orders them.
+vphi1 phi1_s 0 pwl(0n 0 70n 0 71n {vdd} 193n {vdd} 194n 0 299n 0 300n {vdd} 613n {vdd} 614n 0)
+vphi1b phi1b_s 0 pwl(0n {vdd} 70n {vdd} 71n 0 193n 0 194n {vdd} 299n {vdd} 300n 0 613n 0 614n {vdd})
 vphi2 phi2_s 0 pwl(0n {vdd} 60n {vdd} 61n 0 204n 0 205n {vdd} 289n {vdd} 290n 0 630n 0 631n {vdd})
 vphi2b phi2b_s 0 pwl(0n 0 60n 0 61n {vdd} 204n {vdd} 205n 0 289n 0 290n {vdd} 630n {vdd} 631n 0)
 vclkc clkc_s 0 pwl(0n 0 194n 0 195n {vdd} 284n {vdd} 285n 0 614n 0 615n {vdd})
@@ -62,7 +63,7 @@ cn2 n2 0 50f
 
 .control
 set num_threads=1
-save v(d) v(half) v(sump) v(sumn) vcomp#branch
+save v(d) v(half) v(sump) v(sumn) v(xdut.lat_p) v(xdut.lat_n) vcomp#branch
 
 * GAIN FROM U TO THE COMPARATOR INPUT
 * Control vectors live in the const plot, and results are carried across plots as variables.
@@ -121,12 +122,19 @@ meas tran level find v(half) at=695n
 let t_plus = 1
 meas tran t_plus when v(d)=v(half) rise=1 from=600n
 meas tran supply_avg avg i(vcomp) from=33.33n to=700n
+let regen = v(xdut.lat_p) - v(xdut.lat_n)
+let t_small = 0
+let t_large = 1
+meas tran t_small when regen=20m rise=1 from=614n
+meas tran t_large when regen=200m rise=1 from=614n
 let sign_plus = d_plus gt level
 let delay_plus = 1e9 * (t_plus - strobe)
 let supply_ua = -1e6 * supply_avg
+let tau_plus = 1e12 * (t_large - t_small) / ln(10)
 set sign_plus_value = "$&sign_plus"
 set delay_plus_value = "$&delay_plus"
 set supply_value = "$&supply_ua"
+set tau_plus_value = "$&tau_plus"
 alterparam utest = $&uminus
 alterparam uprev = 60m
 reset
@@ -135,12 +143,53 @@ meas tran d_minus find v(d) at=695n
 meas tran level find v(half) at=695n
 let t_minus = 1
 meas tran t_minus when v(d)=v(half) fall=1 from=600n
+let regen = v(xdut.lat_n) - v(xdut.lat_p)
+let t_small = 0
+let t_large = 1
+meas tran t_small when regen=20m rise=1 from=614n
+meas tran t_large when regen=200m rise=1 from=614n
 let sign_minus = d_minus gt level
 let delay_minus = 1e9 * (t_minus - strobe)
-let decide_ns = max($delay_plus_value, delay_minus)
+let tau_minus = 1e12 * (t_large - t_small) / ln(10)
+set sign_minus_value = "$&sign_minus"
+set delay_minus_value = "$&delay_minus"
+set tau_minus_value = "$&tau_minus"
+
+* EXACT TIE AFTER EACH DECISION
+* u = 0 after a decision of each sign must give the built-in imbalance's sign (d low) both times.
+alterparam utest = 0
+alterparam uprev = 60m
+reset
+tran 0.2n 700n
+meas tran preset find v(d) at=400n
+meas tran d_tie find v(d) at=695n
+meas tran level find v(half) at=695n
+let preset_high = preset gt level
+let tie_after_high = d_tie gt level
+set preset_high_value = "$&preset_high"
+set tie_after_high_value = "$&tie_after_high"
+alterparam uprev = -60m
+reset
+tran 0.2n 700n
+meas tran preset find v(d) at=400n
+meas tran d_tie find v(d) at=695n
+meas tran level find v(half) at=695n
+let preset_low = preset gt level
+let tie_after_low = d_tie gt level
+set preset_low_value = "$&preset_low"
+set tie_after_low_value = "$&tie_after_low"
+
+setplot const
+let decide_ns = max($delay_plus_value, $delay_minus_value)
+let tau_ps = max($tau_plus_value, $tau_minus_value)
 echo decide_ns = $&decide_ns
+echo tau_ps = $&tau_ps
 echo sign_plus = $sign_plus_value
-echo sign_minus = $&sign_minus
+echo sign_minus = $sign_minus_value
+echo preset_high = $preset_high_value
+echo tie_after_high = $tie_after_high_value
+echo preset_low = $preset_low_value
+echo tie_after_low = $tie_after_low_value
 echo supply_ua = $supply_value
 .endc
 .end

@@ -10,33 +10,39 @@ xphi2inv phi2_n phi2 vdd_ana vss sg13g2_inv_1
 xstrobe strobe_b clkc phi2_n pd_b vdd_ana vss sg13g2_nand3_1
 
 * STRONGARM
-xmt tail strobe_b vdd_ana vdd_ana sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sized with the pair for a 0.2 mV decision within 5 ns at slow_cold (5.0 ns at d with the SR latch load, window 11.7 ns)
-* xmi1 is 4% wider than xmi2, about 1 mV of offset at tt, so that the exact tie of a 0 FS input
-* in a symmetric deck is not settled by round-off.
-xmi1 node_a sump tail tail sg13_lv_pmos w=4.16u l=0.3u as=1.4144p ad=1.4144p ps=9u pd=9u $ 1.2 um2, 2.8 mV offset sigma at the summer output
+xmt tail strobe_b vdd_ana vdd_ana sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmi1 node_a sump tail tail sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1.2 um2, 2.8 mV offset sigma at the summer output
 xmi2 node_b sumn tail tail sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xml1 lat_n lat_p node_a vdd_ana sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum length for fast regeneration
-xml2 lat_p lat_n node_b vdd_ana sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmn1 lat_n lat_p vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmn2 lat_p lat_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The latch devices are long on purpose. They slow the regeneration to a time constant of 150
+* to 300 ps over the corners, against tens of ps at minimum length, so that the transient solver
+* follows it in several steps instead of holding it inside one.
+xml1 lat_n lat_p node_a vdd_ana sg13_lv_pmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.2 mV decided within 6 ns at slow_cold
+xml2 lat_p lat_n node_b vdd_ana sg13_lv_pmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn1 lat_n lat_p vss vss sg13_lv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn2 lat_p lat_n vss vss sg13_lv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * RESET
-xmr1 node_a strobe_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clears the few fF of each node well within the reset
+xmr1 node_a strobe_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmr2 node_b strobe_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmr3 lat_n strobe_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmr4 lat_p strobe_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* SET AND RESET
+* Both outputs rise together to about half the supply before they part, so each latch input
+* is pulled low only by the difference of the two: set_b through an NMOS whose gate is lat_p
+* and whose source is lat_n. Through the common-mode rise it has no gate drive and set_b
+* stays high. After reset both inputs are high whatever the last decision was.
+xsetp set_b lat_p vdd_ana vdd_ana sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsetn set_b lat_p lat_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xresetp reset_b lat_n vdd_ana vdd_ana sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xresetn reset_b lat_n lat_p vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
 * SR LATCH
-* Inverters give the StrongARM outputs a load that does not depend on the previous decision, as the
-* input of a latch gate would.
-xsetinv set_b lat_p vdd_ana vss sg13g2_inv_1
-xresetinv reset_b lat_n vdd_ana vss sg13g2_inv_1
 xlatch_q q set_b q_b vdd_ana vdd_ana vss sg13g2_nand3_1
 xlatch_qb q_b reset_b q pd_b vdd_ana vss sg13g2_nand3_1 $ pd clears the latch
 * 0.1 pF on each latch node: C/h stays above the NAND gates' transconductance for solver steps
 * up to about 0.3 ns, so a step that holds a clock edge has one solution for the latch and cannot
 * settle it in its other state. With a few fF the latch flipped inside such a step at fast_hot.
-* The gates still flip it within about 1 ns, inside the decision window.
 xcq q vss cap_cmim w=8.12u l=8.12u
 xcqb q_b vss cap_cmim w=8.12u l=8.12u
 
@@ -56,6 +62,8 @@ cw_node_a node_a vss 1f $ wire load estimate
 cw_node_b node_b vss 1f $ wire load estimate
 cw_lat_n lat_n vss 1.5f $ wire load estimate
 cw_lat_p lat_p vss 1.5f $ wire load estimate
+cw_set_b set_b vss 1f $ wire load estimate
+cw_reset_b reset_b vss 1f $ wire load estimate
 cw_strobe_b strobe_b vss 3f $ wire load estimate
 cw_d d vss 10f $ wire load estimate
 cw_d_b d_b vss 10f $ wire load estimate

@@ -10,7 +10,7 @@ xclk clk phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b clkc vdd_dig vss cl
 xint1 vinp vinn vrefp vrefn vcm vcmi ib1 v1p v1n phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b
 + dacp dacp_b dacn dacn_b rst rst_b chop chop_b sl_en sl_en_b vdd_int1 vss int1
 xint2 v1p v1n vcm vcmi ib2 v2p v2n phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b rst rst_b vdd_ana vss int2
-xsum vinp vinn v1p v1n v2p v2n vcm vcmi sump sumn phi1 phi1_b phi2 phi2_b vdd_ana vss ffsum
+xsum vinp vinn v1p v1n v2p v2n vcm vcmi sump sumn phi1e phi1e_b phi2 phi2_b vdd_ana vss ffsum
 xcmp sump sumn clkc phi2 pd_int d_int d_int_b dacp dacp_b dacn dacn_b vdd_ana vss comparator
 
 * LOGIC DRIVERS

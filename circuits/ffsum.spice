@@ -29,8 +29,12 @@ xnc_v2n bot_v2n phi2 vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68
 xpc_v2n bot_v2n phi2_b vcm vdd_ana sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * TOP PLATE RESET
-xnr_p sump phi2 vcmi vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ comparator input common mode at vcmi
-xnr_n sumn phi2 vcmi vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* xnr_p is wider than xnr_n, so its channel charge leaves sump about 1 mV below sumn when phi2
+* falls. This breaks the exact tie of a 0 FS input, which round-off would settle otherwise. The
+* top plates float from then until the next phi2 and the strobe's kick is common mode, so nothing
+* cancels it. The sampling switches run on the early phase and are open before the strobe.
+xnr_p sump phi2 vcmi vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 0.2 um wider, tie-break
+xnr_n sumn phi2 vcmi vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ comparator input common mode at vcmi
 
 * SUMMING CAPACITORS
 xc_up1 sump bot_up cap_cmim w=2.53u l=2.53u $ 10 fF unit, weights 1 : 6 : 9
