@@ -3,8 +3,8 @@
 * STROBE
 * The StrongARM evaluates from the rise of clkc to the rise of phi2 and resets while the summer holds
 * its inputs at vcmi, which clears the reset kickback. The clock generator drops clkc at the rising
-* clock a few gate delays after the edge and phi2 one RC unit later, so clkc AND NOT phi2 opens one
-* window a cycle without a latch to remember it.
+* clock within about 1 ns and phi2 one RC unit later, so clkc AND NOT phi2 opens one window a cycle
+* without a latch to remember it.
 xpdinv pd_b pd vdd_ana vss sg13g2_inv_1
 xphi2inv phi2_n phi2 vdd_ana vss sg13g2_inv_1
 xstrobe strobe_b clkc phi2_n pd_b vdd_ana vss sg13g2_nand3_1
@@ -13,10 +13,10 @@ xstrobe strobe_b clkc phi2_n pd_b vdd_ana vss sg13g2_nand3_1
 xmt tail strobe_b vdd_ana vdd_ana sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmi1 node_a sump tail tail sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1.2 um2, 2.8 mV offset sigma at the summer output
 xmi2 node_b sumn tail tail sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* The latch devices are long on purpose. They slow the regeneration to a time constant of 150
-* to 300 ps over the corners, against tens of ps at minimum length, so that the transient solver
+* The latch devices are long on purpose. They slow the regeneration to a time constant of 130
+* to 270 ps over the corners, against tens of ps at minimum length, so that the transient solver
 * follows it in several steps instead of holding it inside one.
-xml1 lat_n lat_p node_a vdd_ana sg13_lv_pmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.2 mV decided within 6 ns at slow_cold
+xml1 lat_n lat_p node_a vdd_ana sg13_lv_pmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.2 mV decided in 6.1 ns at slow_cold, window 13.9 ns
 xml2 lat_p lat_n node_b vdd_ana sg13_lv_pmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn1 lat_n lat_p vss vss sg13_lv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn2 lat_p lat_n vss vss sg13_lv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -29,7 +29,7 @@ xnc_v2n bot_v2n phi2 vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68
 xpc_v2n bot_v2n phi2_b vcm vdd_ana sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * TOP PLATE RESET
-* xnr_p is wider than xnr_n, so its channel charge leaves sump about 1 mV below sumn when phi2
+* xnr_p is wider than xnr_n, so its channel charge leaves sump 1 to 2 mV below sumn when phi2
 * falls. This breaks the exact tie of a 0 FS input, which round-off would settle otherwise. The
 * top plates float from then until the next phi2 and the strobe's kick is common mode, so nothing
 * cancels it. The sampling switches run on the early phase and are open before the strobe.
