@@ -36,13 +36,14 @@ sweep: rtl
 # commit's name.
 SCREEN_INPUTS := 0.043,0.117,0.238,0.356,0.479,0.562,0.681,0.857
 SCREEN_LABEL ?= Screen
+SCREEN_COMMIT := $(shell git rev-parse --short HEAD)
 screen: rtl
 	rm -rf build/screen
 	-signoff sim $(CONFIG) conversion -j 8 --corner tt,slow_cold,fast_hot --at vin_fs=$(SCREEN_INPUTS) --at t_cut=40u --samples 0 --out build/screen/cut > build/screen_cut.log 2>&1
 	-signoff sim $(CONFIG) pd_release -j 3 --corner tt,slow_cold,fast_hot --out build/screen/pd > build/screen_pd.log 2>&1 & \
 	signoff sim $(CONFIG) conversion -j 5 --corner tt --at vin_fs=0 --samples 6 --out build/screen/mismatch > build/screen_mismatch.log 2>&1; \
 	wait
-	$(PYTHON) scripts/stop_screen.py build/screen --commit $$(git rev-parse --short HEAD) --label "$(SCREEN_LABEL)" --doc doc/stop_screen.rst
+	$(PYTHON) scripts/stop_screen.py build/screen --commit $(SCREEN_COMMIT) --label "$(SCREEN_LABEL)" --doc doc/stop_screen.rst
 
 # Each block's shortest bench and one conversion at the crossings of process,
 # supply, temperature and passives, outside CI; the results are recorded in
