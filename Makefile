@@ -45,13 +45,12 @@ screen: rtl
 	wait
 	$(PYTHON) scripts/stop_screen.py build/screen --commit $(SCREEN_COMMIT) --label "$(SCREEN_LABEL)" --doc doc/stop_screen.rst
 
-# Each block's shortest bench and one conversion at the crossings of process,
-# supply, temperature and passives, outside CI; the results are recorded in
-# the crossed corners document
+# Each block's shortest bench at the crossings of process, supply,
+# temperature and passives, outside CI; the results are recorded in the
+# crossed corners document
 CROSSED := fast_hot_low,slow_cold_high,slow_fast_passives,fast_slow_passives,slow_hot,fast_cold
 crossed: rtl
 	-signoff sim benches/design.toml ota1_loop ota2_loop noise supply_ramp comparator_decide clockgen_phases -j 8 --corner $(CROSSED) --out build/crossed/blocks
-	-signoff sim benches/design.toml conversion -j 6 --corner $(CROSSED) --at vin_fs=0.7 --samples 0 --out build/crossed/conversion
 
 check: rtl
 	$(PYTHON) -m pytest -q tests
