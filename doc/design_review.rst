@@ -6,8 +6,9 @@ requirements and the plan in hand. They worked concrete cases through it by
 hand and with ideal-loop difference equations and reported the faults they
 could show. A second reading of the plan and the specification added cases
 C1 to C4. A review of the first cut (its netlists, benches, scripts and RTL,
-a profile of the conversion deck and a whole CI run) added R9 to R17. The
-table keeps each finding, the fix in the design and the run or test that
+a profile of the conversion deck and a whole CI run) added R9 to R17, and a
+review of the stop repairs (decks rerun up to their stops, the waveforms of a
+whole conversion) added R18 to R20. The table keeps each finding, the fix in the design and the run or test that
 covers it. Where a finding is still open, the fix column says so and names
 what was tried.
 
@@ -77,12 +78,16 @@ what was tried.
      - At 0 FS the ideal loop returns to an exact comparator tie, which
        ngspice settles by round-off.
      - medium
-     - About 1 mV of built-in imbalance in the comparator's input pair, and
-       one latched bit for both the DAC and the logic.
-     - conversion bench at 0 FS at every corner. The passive summer divides
-       its sum by about 17.6 before the comparator, so the 1 mV imbalance is
-       19 to 38 mV in input terms; a comparator offset only shifts v2 by a
-       ninth of it.
+     - About 1 to 2 mV of built-in imbalance, and one latched bit for both
+       the DAC and the logic. The imbalance is the channel charge of a wider
+       top-plate reset switch on the summer's plus side, which nothing
+       cancels, since the top plates float until the next phi2 and the
+       strobe's kick is common mode.
+     - conversion bench at 0 FS at every corner; comparator_decide decides
+       an exact tie after a preset of either sign (0 both times at tt,
+       slow_cold and fast_hot). The passive summer divides its sum by about
+       15 before the comparator, so the imbalance is 20 to 35 mV in input
+       terms; a comparator offset only shifts v2 by a ninth of it.
    * - R8
      - The ideal loop stays within 0.2% FS only up to 0.953 FS.
      - low
@@ -94,96 +99,139 @@ what was tried.
        a full conversion with a looser solver setting flips the comparator's
        SR latch after its decision.
      - high
-     - In part. The one stop examined with ngspice's debug output is one
-       time step whose Newton iterations ran away and left the whole
-       solution NaN, from which no shorter retry recovers, because ngspice
-       evaluates the kit's OSDI models at the last iterate without limiting
-       (Design failures, second and third passes). The states saved before
-       the stops show a gate output that holds a few fF switching inside a
-       step of 0.3 to 0.6 ns, long after the last clock edge. The
-       clock generator now has three delay units and 0.1 pF on every node
-       that a delayed edge switches, the comparator's strobe gate has no
-       latch, and its SR latch has 0.1 pF on each node, without which the
-       latch settled in its other state inside a long step at fast_hot.
-       Stop screens of 40 us decks, before the latch load, stopped in 1 of
-       14 and 2 of 21 against 4 of 14 for the first cut, the DC sweep in 3 of 14 against 4 of 14,
-       and the CI run of commit a1af7ec completed every conversion deck
-       (dc_code and slicing_ratio met) while mismatch sample 6 and
-       pd_release at slow_cold stopped (Design failures, fourth pass). The
-       stops examined that remain fall in the StrongARM's regeneration after
-       the strobe and in long start-up steps.
-     - Every conversion and pd_release run of CI completes (see the
-       README's results for the last CI run); the conversion bench prints
-       latch_flips, the changes of the latched bit outside strobe-to-reset;
-       ``make sweep`` converts seven DC inputs at tt and slow_cold into the
-       DC input sweep document.
+     - Fixed with R18. The comparator's SR latch keeps 0.1 pF on each node,
+       without which a long step after the rising clock settled it in its
+       other state at fast_hot, and takes set and reset from the difference
+       of the StrongARM's outputs. The one stop examined with ngspice's
+       debug output was a Newton attempt that ran away and left the whole
+       solution NaN (Design failures, third pass).
+     - No converter run stops in CI, in ``make sweep`` or in the stop screen
+       of the mended design (stop screen document); the conversion bench
+       prints latch_flips, the changes of the latched bit outside
+       strobe-to-reset, which is 0 in every conversion.
    * - R10
      - One conversion deck costs 885 to 1070 CPU s against 3 minutes
        planned, and CI takes about an hour on 8 cores.
      - high
-     - Open. The three-unit generator took 6% fewer Newton iterations than
-       the first cut's six units, but the 0.1 pF loads that the stops need
-       spread each edge over about 1 ns and gave back most of it: 39,165
-       iterations for the first 20 us at tt, +0.7 FS, against 41,009 for
-       the first cut. Merging the edge clusters into one self-timed burst a
-       clock edge gave 214 time points a cycle against 206, and ideal clock
-       phases cut the iterations by 29% (Design failures, third and fourth
-       passes).
+     - Open, and worse. The stop repairs cost 31% more Newton iterations
+       and 47% more CPU for the first 20 us at tt, +0.681 FS (50,359
+       against 38,484 iterations, side by side): the 5 ns ceiling 12% of
+       the iterations, the slower regeneration and the strobe chain the
+       points after the clock edges, and 75 more PSP instances 18% of the
+       cost of each iteration. Merging the edge clusters into one
+       self-timed burst gave 214 time points a cycle against 206, and ideal
+       clock phases cut the iterations by 29% (Design failures, third and
+       fourth passes).
      - README run-time table; a whole CI run timed in a clean clone.
    * - R11
      - rst, chop and sl_en change 0.3 ns after the rising clock while phi2
        still holds Cs1 on the summing node.
      - medium
-     - Open. Changing chop at the start of phi1 while int2 and the summer
-       load v1 lost about 5% of v1 a cycle (Design failures, chop at the
-       start of phi1).
-     - A saved window showing no step of v1 when Cs1 is released.
+     - Not retimed, by measurement. v1 steps by at most 0.46 mV (cycle 76,
+       0 FS) when Cs1 is released at cycles 2, 40, 41, 75 and 76 at 0 and
+       +0.7 FS, 0.08 codes at that cycle's weight, and the chop-edge steps
+       alternate in sign at 0 FS. Changing chop at the start of phi1 lost
+       about 5% of v1 a cycle (Design failures, chop at the start of phi1).
+     - dc_code at every corner; the steps above, from conversion decks at
+       tt cut at 65 us with v1 saved.
    * - R12
      - Opening a slice's sources kicks ib1 and vbn, and v1's common mode
        falls to 0.375 V when three slices switch off.
      - medium
-     - Open.
-     - Steps of ib1 and vbn at cycle 76; dc_code at every corner.
+     - Fixed. The slices switch their bias gates (a pass from the shared
+       line and a pull to the rail) instead of their sources, and ib1 and
+       vbn have 0.3 pF each. At cycle 76, 0 FS, tt, ib1 moves 2.4 mV
+       against 46 mV, vbn 9.1 mV against 62 mV, v1's common mode stays
+       above 0.573 V and the summing nodes' above 0.245 V.
+     - dc_code and slicing_ratio at every corner; the cycle-76 window of a
+       conversion at tt cut at 65 us with the bias lines saved.
    * - R13
      - Off slices leave about 14 nodes each to leakage while their
        choppers toggle.
      - medium
-     - Open. Static choppers and pulls to the rails cost 3.4 dB of
-       one-slice gain at 85 C; pulls to bias lines kept the gain (Design
-       failures, off-slice pulls). Not in the design yet, because the
-       converter runs with it were not completed.
-     - Conversions at every corner; the off-slice nodes of one conversion.
+     - Fixed. The choppers of slices 1 to 3 get chop and chop_b both low
+       while sl_en is low, casn1 and casn2 are pulled to the supply and
+       every other internal node to ground. Each saved off-slice node is at
+       its rail within 20 ns of turn-off and stays within -24 to +13 mV of it
+       to 65 us. The one-slice gain stays above 54 dB because no off device
+       has zero gate drive with the output across it.
+     - ota1_loop (gain_one_db at 85 C); conversions at every corner.
    * - R14
      - ota1_loop, ota2_loop and noise take vcmi and the slice bias from
        ideal sources.
      - medium
-     - Open.
-     - The loop and noise rows with the bias block in place.
+     - Fixed. The three benches take vcmi, ib1 and ib2 from the bias block
+       with pd low, carry the top-level wires on v1, v2 and vcmi, and
+       ota1_loop runs both chop states. The behavioural sources that remain
+       are operating-point aids behind 10 MOhm to 1 GOhm.
+     - The loop and noise rows at every corner.
    * - R15
      - The input and reference pins see 1 kOhm or 50 Ohm and about 10 fF,
        without decoupling or package.
      - medium
-     - Open. A reference network with board decoupling, package and 5 pF on
-       chip was built and run (Design failures, reference behind 50 Ohm)
-       and is not in the decks.
-     - dc_code at every corner with real pins; the reference droop.
+     - Fixed. The converter decks give vinp and vinn 1.5 pF of pad, clk,
+       rst_n and pd 1 pF, the clock a 50 Ohm driver with 0.5 ns edges, and
+       vrefp, vrefn and vcm a 1 Ohm board buffer with 100 nF behind 0.3 Ohm
+       and 1.5 nH of package and a 1 pF pad. On chip each has 9.6 pF of
+       MIM behind 16 Ohm of rppd, which damps the package ring. The
+       reference droops by up to 6.2 mV after a DAC edge and is within
+       0.12 mV of 0.5 V at the end of every phi2 (tt, +0.7 FS).
+     - dc_code at every corner with these pins.
    * - R16
      - The strobe kicks the floating summer; the summer's phi1 switches open
        4 ns into the evaluation.
      - low
-     - Open.
-     - Conversions at 0 FS; a comparator case at an exact tie.
+     - Fixed. The summer samples on phi1e, which falls with the clock in one
+       gate, and the strobe follows 0.12 to 0.34 ns after phi1e has finished
+       its edge. The input pair is symmetric and the imbalance sits in the
+       summer's reset (R7).
+     - comparator_decide's tie case at tt, slow_cold and fast_hot;
+       clockgen_phases prints the freeze-to-strobe margin.
    * - R17
      - v1_residue is read while reset is still closed; ota1_loop can reuse a
        stale crossing; power_uw leaves out the logic; supply_ramp makes pd_b
        on the wrong supply; ``make sim`` runs seven conversions.
      - low
-     - Partly. v1_residue is read in the phi1 half of cycle 2, after the
-       reset is released and before the first integration; ``make sim``
-       runs with ``--samples 0``. The ota1_loop crossings, the logic's
-       power and supply_ramp's pd_b are open.
-     - Tests of the measurement code; the README's power table; supply_ramp
-       with both supply orders.
+     - Partly. v1_residue is read in the phi1 half of cycle 2; ``make sim``
+       runs with ``--samples 0``; ota1_loop clears its crossing and phase
+       before each case, so a case without a crossing gives -180 deg and
+       fails, and its operating point converges without the transient
+       fallback; supply_ramp makes pd_b on vdd_dig and reports the worse of
+       the supplies together and vdd_dig 20 us late. The logic's power from
+       the routed flow is open.
+     - Tests of the measurement code; supply_ramp with both supply orders.
+   * - R18
+     - Every remaining stop starts where a slowly moving node lets the
+       solver's step grow and a fast event that it starts falls inside one
+       long step: pd_release at slow_cold 183 ns after pd falls, mismatch
+       sample 6 in a 16 ns step of the start-up, and the sweep's stops in
+       the StrongARM's regeneration after a falling clock.
+     - high
+     - Fixed. The converter decks have a 5 ns step ceiling. The strobe is
+       the inverted clock behind eleven unloaded inverters and a buffer, and
+       phi1e and phi1e_b fall with the clock in one gate. The StrongARM's
+       latch devices are 0.6 um long, for a regeneration time constant of
+       130 to 270 ps, and its SR latch is set and reset by the difference
+       of its outputs, so it holds through their common-mode rise. The
+       clock reaches its pin from 50 Ohm with 0.5 ns edges. 0.1 pF stays on
+       the nodes that a delayed RC edge switches and on the SR latch.
+     - The stop screen, before and after (stop screen document); CI and
+       ``make sweep`` with no stop.
+   * - R19
+     - About 40 conversion codes once the model bench and its fault run,
+       over 400 CPU minutes, an hour on 8 cores.
+     - high
+     - Budget: CI within 60 minutes on 8 cores until the model bench lands
+       and 75 with it. Every converter deck prints its Newton iterations,
+       time points and CPU seconds.
+     - The README's run-time table and the wall time of each clean-clone CI
+       run.
+   * - R20
+     - The summing nodes pass below ground at the start of phi2 at
+       slow_cold, +0.9 FS (-53 mV), as the first integrator slews.
+     - low
+     - None yet. The codes at +-0.9 FS are within 0.2% FS.
+     - The overload record at 1.2 FS, which is not built yet.
    * - C1
      - The PMOS load sources of each slice sit outside the folding-node
        chopper, so their mismatch and flicker noise reach the code unchopped.

@@ -406,3 +406,67 @@ With the latch load
   +-0.2 mV in 1.4, 2.4 and 1.1 ns at tt, slow_cold and fast_hot in the
   comparator bench (without the latch load) and a regeneration time
   constant about twice as long against the same step.
+
+Fifth pass on the converter
+---------------------------
+
+Stops in this pass were counted with the stop screen (``make screen``, the
+stop screen document): 40 us of conversion at eight non-round inputs at the
+three corners, and the pd_release decks and mismatch samples whole.
+
+The first cut stops in one deck of ten
+  The screen of the design before this pass (commit 070b6dd, the design of
+  6864294 with the screen's deck option) stopped in 3 of 34 runs: fast_hot at
+  0.681 FS at 31.102 us, mismatch sample 6 at 1.014 us and pd_release at
+  slow_cold at 7.103 us. The last two are the stops of the CI run, so they
+  repeat exactly, as a deterministic stop must.
+
+StrongARM loads instead of long latch devices
+  10 fF and 20 fF of MIM on each StrongARM output with minimum-length latch
+  devices gave regeneration time constants of 130, 521 and 69 ps and 208, 808
+  and 104 ps at tt, slow_cold and fast_hot (comparator and summer alone,
+  0.27 mV at the input). At slow_cold the latch sits in weak inversion near
+  half the supply, so a load spreads the time constant over 7.5 times across
+  the corners and the decision at slow_cold takes 8.6 ns with 20 fF. Longer
+  devices compress the spread: L = 0.6 um, kept, gives 156, 269 and 130 ps in
+  comparator_decide and decides 0.2 mV in 3.6, 6.1 and 2.7 ns against windows
+  of 8.7, 13.9 and 5.9 ns.
+
+Strobe chain too short
+  With the strobe from three inverters and a buffer off the clock, clkc left
+  10% 0.11 to 0.22 ns before phi1e and phi1e_b had finished their edges, so
+  the summer was still sampling. Seven inverters gave -0.003 to +0.059 ns.
+  The chain has eleven, for +0.12 to +0.34 ns over the corners.
+
+Summer still sampling during the strobe
+  In the comparator bench with the summer's switches open after the strobe,
+  a +2.3 mV preset at slow_cold decided 0. The strobe's kick on the floating
+  top plates became about 3 mV differential within 0.2 ns while the bottom
+  plates were still driven. Fix: the summer samples on phi1e, which falls
+  with the clock in one gate, before the strobe.
+
+Exact tie without an imbalance
+  With a symmetric summer and input pair the tie at u = 0 decided 1 at all
+  three corners after a low preset, so leftover asymmetry settled it. Fix:
+  the summer's top-plate reset switch on the plus side is 0.2 um wider, which
+  leaves sump 1.4 to 2.2 mV below sumn when phi2 falls, and the tie decides 0
+  after either preset.
+
+Off slices with their fold nodes at ground
+  With the off slices' folding nodes pulled to ground through one closed
+  chopper pair, the off NMOS cascodes had no gate drive and the full output
+  across them. The one-slice gain fell to 53.8 dB at fast_hot, 85 C. Pulling
+  the folding nodes to vbn instead kept the gain, but the sinks then leaked
+  100 to 130 nA per off slice out of vbn at ff, 85 C, against its 1.2 uA
+  diode. Fix: the off slices' chopper gates are both held low, casn1 and
+  casn2 go to the supply and every other internal node to ground.
+
+Narrow pass on the load gate
+  A 0.5 um pass between vctrl and a slice's load gate sits in the common-mode
+  loop and cut its margin to 62.1 deg at slow_cold, -20 C. It is 2 um.
+
+Operating point of ota1_loop with the bias block
+  With vcmi and ib1 from the bias block, 16 of 33 operating points of the
+  frozen phases needed ngspice's transient fallback, as before. The int2 and
+  summer sampling capacitors of the bench float in phi2. 1 GOhm paths on
+  their plates and a nodeset of v1 at vcm removed every fallback.

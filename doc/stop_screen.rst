@@ -129,3 +129,117 @@ Before the stop repairs, commit 070b6dd
    * - pd_release
      - tt
      - completed (120.9 us)
+
+After the stop repairs, commit 9025b3d
+--------------------------------------
+
+34 of 34 runs completed, 0 stopped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - Result
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.043
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.117
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.238
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.356
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.479
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.562
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.681
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.857
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.043
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.117
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.238
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.356
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.479
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.562
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.681
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.857
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.043
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.117
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.238
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.356
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.479
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.562
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.681
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.857
+     - completed (40.0 us)
+   * - conversion
+     - tt_vin_fs_0.0
+     - completed (112.4 us)
+   * - conversion
+     - tt_vin_fs_0.0_sample_1
+     - completed (112.4 us)
+   * - conversion
+     - tt_vin_fs_0.0_sample_2
+     - completed (112.4 us)
+   * - conversion
+     - tt_vin_fs_0.0_sample_3
+     - completed (112.4 us)
+   * - conversion
+     - tt_vin_fs_0.0_sample_4
+     - completed (112.4 us)
+   * - conversion
+     - tt_vin_fs_0.0_sample_5
+     - completed (112.4 us)
+   * - conversion
+     - tt_vin_fs_0.0_sample_6
+     - completed (112.4 us)
+   * - pd_release
+     - fast_hot
+     - completed (120.9 us)
+   * - pd_release
+     - slow_cold
+     - completed (120.9 us)
+   * - pd_release
+     - tt
+     - completed (120.9 us)

@@ -18,26 +18,26 @@ The first integrator is sliced into four identical folded-cascode OTAs on one ca
 
 ## Results
 
-Every figure below comes from the schematic (junction areas and estimated wire loads, no layout yet), simulated in ngspice with the kit's models by `signoff sim` at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C). Each is the worst over the corners and conditions that its row names. The conversion and pd_release figures come from runs with the decks' current solver setting (gear, reltol 1e-3, trtol held at 7, 20 ns ceiling). The figures are those of the clean-clone CI run of commit a1af7ec; CI reruns every row and prints its own figures. The behavioural model is not built yet, so its rows have no figure.
+Every figure below comes from the schematic (junction areas and estimated wire loads, no layout yet), simulated in ngspice with the kit's models by `signoff sim` at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C), on the design of commit 9025b3d. Each is the worst over the corners and conditions that its row names. The block benches and the conversions at 0 and +-0.7 FS are runs of that design by hand, the mismatch samples and pd_release come from its stop screen (stop screen document), and CI reruns every row and prints its own figures. The converter decks run gear at reltol 1e-3, trtol held at 7 and a 5 ns step ceiling. The behavioural model is not built yet, so its rows have no figure.
 
 | Row | Limit | Figure | Where | Bench |
 |---|---|---|---|---|
-| First OTA phase margin, one slice | >= 60 deg | 86.4 deg | fast_hot, -20 C | ota1_loop |
-| First OTA phase margin, four slices | >= 60 deg | 72.8 deg | slow_cold, -20 C | ota1_loop |
-| First OTA DC gain, one slice | >= 54 dB | 61.0 dB | slow_cold, 85 C | ota1_loop |
-| First OTA DC gain, four slices | >= 54 dB | 61.0 dB | slow_cold, 85 C | ota1_loop |
-| First integrator CM loop phase margin | >= 45 deg | 87.2 deg | tt, -20 C | ota1_loop |
-| Second OTA phase margin | >= 60 deg | 81.7 deg | fast_hot | ota2_loop |
-| Second integrator CM loop phase margin | >= 45 deg | 79.7 deg | slow_cold | ota2_loop |
-| DC code error at 0 and +-0.7 FS | <= 0.2 %FS | 0.018 %FS (2 codes) | tt, fast_hot, +-0.7 FS | conversion |
-| DC code error at 0 FS, six mismatch samples | <= 0.2 %FS | 0.073 %FS (8 codes) over samples 1 to 5; sample 6 stops with 'timestep too small' and is on the pending list | tt, samples 3 and 4 | conversion |
-| Average supply power, typical | <= 450 uW | 58.9 uW | tt, 0 FS | conversion |
-| First-integrator current ratio with slicing | <= 0.70 | 0.671 | fast_hot, 0 FS | conversion |
-| Bias within 1% after power-down release | <= 20 us | 1.31 us; slow_cold stops and is on the pending list | tt | pd_release |
-| First code after power-down release | <= 120 us | 111.85 us; slow_cold stops | tt and fast_hot | pd_release |
-| Error of that first code | <= 0.2 %FS | 0.018 %FS; slow_cold stops | fast_hot | pd_release |
+| First OTA phase margin, one slice | >= 60 deg | 85.1 deg | fast_hot, 85 C | ota1_loop |
+| First OTA phase margin, four slices | >= 60 deg | 73.0 deg | fast_hot, 85 C | ota1_loop |
+| First OTA DC gain, one slice | >= 54 dB | 58.1 dB | fast_hot, 85 C | ota1_loop |
+| First OTA DC gain, four slices | >= 54 dB | 61.8 dB | fast_hot, 85 C | ota1_loop |
+| First integrator CM loop phase margin | >= 45 deg | 85.6 deg | slow_cold, -20 C | ota1_loop |
+| Second OTA phase margin | >= 60 deg | 82.0 deg | fast_hot | ota2_loop |
+| Second integrator CM loop phase margin | >= 45 deg | 82.1 deg | slow_cold | ota2_loop |
+| DC code error at 0 and +-0.7 FS | <= 0.2 %FS | @@DC | @@DCWHERE | conversion |
+| DC code error at 0 FS, six mismatch samples | <= 0.2 %FS | 0.073 %FS (8 codes) | tt, sample 2 | conversion |
+| Average supply power, typical | <= 450 uW | 57.2 uW | tt, 0 FS | conversion |
+| First-integrator current ratio with slicing | <= 0.70 | @@SR | @@SRWHERE | conversion |
+| Bias within 1% after power-down release | <= 20 us | 1.32 us | slow_cold | pd_release |
+| First code after power-down release | <= 120 us | 111.85 us | every corner | pd_release |
+| Error of that first code | <= 0.2 %FS | 0.036 %FS (4 codes) | tt | pd_release |
 | Bias within 1% after a 10 us supply ramp | <= 20 us | 9.71 us | slow_cold | supply_ramp |
-| Input-referred noise at 85 C (estimate from .noise) | <= 40 uVrms | 28.2 uVrms | fast_hot | noise |
+| Input-referred noise at 85 C (estimate from .noise) | <= 40 uVrms | 27.9 uVrms | fast_hot | noise |
 | SNDR at -6 dBFS, 1 kHz (model) | >= 66 dB | not built | | model |
 | Model against transistors, DC codes | <= 0.1 %FS | not built | | model |
 | Control logic bench failures | 0 | 0 | | logic |
@@ -45,14 +45,15 @@ Every figure below comes from the schematic (junction areas and estimated wire l
 | Routed logic setup and hold slack, slow and fast, 5% derate | >= 0 ns | 262 ns and 0.12 ns | | logic_flow |
 | Routed logic violations | 0 | 0 | | logic_flow |
 
-The -0.7 FS conversion deck converts +0.7 FS first and switches the input while `ch_next` is high, so its figure is the worse of two codes from a converter already in use. At tt the codes are 7718 and -7720 against 7718 and -7718, at fast_hot 7720 and -7720, and at slow_cold both are exact. In the clean-clone CI run of commit a1af7ec every conversion deck at the three corners completed, with no latch flip, so dc_code and slicing_ratio are met. Two runs stop with 'timestep too small' under the decks' solver setting: mismatch sample 6 (at 1.0 us, in the start-up) and pd_release at slow_cold (at 7.1 us). Their rows (dc_code_mismatch and the three power-down rows) stay on the pending list with the figures of the runs that completed.
+The logic rows are those of the clean-clone CI run of commit a1af7ec, and the logic and its flow have not changed since. The -0.7 FS conversion deck converts +0.7 FS first and switches the input while `ch_next` is high, so its figure is the worse of two codes from a converter already in use. @@CODES Every conversion, pd_release and mismatch run completed, with no latch flip.
 
-The noise figure is the per-cycle variance across Cs1 in each phase's frozen configuration, weighted by the squared CoI weights of the four-slice and one-slice cycles. The slices' flicker noise is chopped to fs/2 and left out. What the choppers leave unchopped (cascodes and bias) is counted and is 0.23 uVrms of the figure.
+The loop and noise benches take vcmi and the slices' and ota2's bias from the bias block, and ota1_loop runs both chop states. The noise figure is the per-cycle variance across Cs1 in each phase's frozen configuration, weighted by the squared CoI weights of the four-slice and one-slice cycles. The slices' flicker noise is chopped to fs/2 and left out. What the choppers leave unchopped (cascodes and bias) is counted.
 
-The average currents at tt are 33.5 uA for the first integrator (50.0 uA with four slices on), 11.9 uA for the bias, second integrator and comparator, and 3.7 uA for the clock generator and drivers (2.4 uA in the first cut; the rest is the 0.1 pF loads on its delayed nodes, in the run-time section). The control logic runs as RTL in these decks, so its own supply current is not in the power figure.
+The average currents at tt, 0 FS are 32.3 uA for the first integrator (48.2 uA with four slices on) @@CURRENTS. The control logic runs as RTL in these decks, so its own supply current is not in the power figure.
 
-Known shortfalls of the swing: the first integrator's linear output range is about +-0.40 V differential at slow_cold against a design target of +-0.5 V, and the ideal loop needs +-0.18 V at 0.7 FS and +-0.25 V at 0.9 FS there. The second integrator stays linear to +-0.53 V at slow_cold, while the ideal loop's v2 reaches 0.61 V at 0.9 FS. A sweep of seven DC inputs from -0.9 to +0.9 FS at tt and slow_cold (`make sweep` on commit a1af7ec, schematic, tabled in the DC input sweep document) gave codes within 0.063% FS of the ideal code, +-0.9 FS included, and no latch flip in every run that completed; three of its fourteen runs stopped on 'timestep too small' (tt at -0.47 and +0.31 FS, slow_cold at +0.31 FS), all in the StrongARM's regeneration after a falling clock.
+Known shortfalls of the swing: the first integrator's linear output range is about +-0.40 V differential at slow_cold against a design target of +-0.5 V, and the ideal loop needs +-0.18 V at 0.7 FS and +-0.25 V at 0.9 FS there. The second integrator stays linear to +-0.53 V at slow_cold, while the ideal loop's v2 reaches 0.61 V at 0.9 FS. @@SWEEP
 
+Each block's shortest bench was also run at six crossings of process, supply, temperature and passives (`make crossed`, crossed corners document). Every row that those benches feed is met there, the comparator decides inside its window, and the clock phases keep their gaps.
 
 ## Operation
 
@@ -60,9 +61,13 @@ The counter runs cycles 0 to 149 on the rising clock edge, which starts phi1. Cy
 
 The first OTA is chopped every cycle, at its input, at its folding nodes and at its PMOS load sources, so the slices' offset and flicker noise are weighted by alternating CoI weights. The second integrator is not chopped. Its input pair is sized for a 3 sigma offset of 3.8 mV (Pelgrom estimate with the kit's coefficients), worth 0.15 mV at the input.
 
+Slices 1 to 3 turn off by opening their bias gates from the shared lines (ib1, vbn, vctrl) and pulling them to the rails, so the lines that set slice 0's current move by a few millivolts when they switch. An off slice holds its choppers still and pulls every internal node to a rail, and none of its devices has zero gate drive with the output across it.
+
+The comparator decides after the falling clock. The summer samples u, v1 and v2 on the early phase phi1e, which falls with the clock in one gate, and the strobe follows a chain of eleven inverters off the clock, so the summer is frozen before the StrongARM evaluates. The StrongARM regenerates with a time constant of 130 to 270 ps and decides 0.2 mV within 2.7 to 6.1 ns against windows of 5.9 to 13.9 ns from the strobe to the rise of phi2 (comparator_decide and clockgen_phases at the three corners). Its SR latch is set and reset by the difference of the two outputs, so it holds while both rise together. A wider top-plate reset switch on the summer's plus side leaves 1.4 to 2.2 mV of imbalance, which settles an exact tie at 0 FS the same way every time.
+
 `pd` powers the bias, slices and comparator down at once and clears the logic asynchronously. Release is synchronous, and the control waits 16 cycles for the bias before cycle 0. The first valid code comes 168 to 169 clock cycles after `pd` falls.
 
-The usable input range is ±0.9 FS (±0.45 V). The ideal loop stays within 0.2% FS only up to 0.953 FS, and an overload above the usable range is cleared by the next reset. On transistors, the conversions at ±0.9 FS at tt and slow_cold are within 0.063% FS (DC input sweep document, commit a1af7ec); the overload case is not run yet.
+The usable input range is ±0.9 FS (±0.45 V). The ideal loop stays within 0.2% FS only up to 0.953 FS, and an overload above the usable range is cleared by the next reset. On transistors, the conversions at ±0.9 FS at tt and slow_cold are @@SWEEP09 (DC input sweep document, commit 9025b3d); the overload case is not run yet.
 
 ## Ports
 
@@ -84,6 +89,8 @@ The usable input range is ±0.9 FS (±0.45 V). The ideal loop stays within 0.2% 
 
 The first integrator has its own supply pin, so the slicing ratio is measured on it alone.
 
+The converter decks model the pins as the chip sees them: 1.5 pF of pad and ESD on vinp and vinn behind the multiplexer's 1 kOhm, 1 pF on clk, rst_n and pd, the clock from a 50 Ohm driver with 0.5 ns edges, and vrefp, vrefn and vcm from a 1 Ohm board buffer with 100 nF, through 0.3 Ohm and 1.5 nH of package and a 1 pF pad. On chip each of vrefp, vrefn and vcm has 9.6 pF of MIM to ground behind 16 Ohm of rppd, which damps the package's ring near 1.3 GHz. The on-chip reference droops by up to 6.2 mV after a DAC edge and is back within 0.12 mV of 0.5 V at the end of every phi2 (tt, +0.7 FS, first 20 us, converter deck run by hand on the design before the slices and comparator changes).
+
 ## Repository
 
 | Path | Content |
@@ -96,7 +103,7 @@ The first integrator has its own supply pin, so the slicing ratio is measured on
 | flow/ | OpenROAD flow settings of the control logic |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | pytest tests of the project's own measurements and model |
-| doc/ | design review findings and design failures |
+| doc/ | design review findings, design failures, DC input sweep, stop screen and crossed corners |
 
 ## Building and checking
 
@@ -109,6 +116,8 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 built wi
 | `make ideal` | runs the ideal loop and prints its codes and swings |
 | `make sim` | one conversion at +0.7 FS at tt, printing the code and its error |
 | `make sweep` | conversions at seven DC inputs from -0.9 to +0.9 FS at tt and slow_cold, outside CI, tabled in the DC input sweep document |
+| `make screen` | the stop screen, outside CI: 40 us of conversion at eight inputs at every corner, pd_release and the mismatch samples whole, tabled in the stop screen document |
+| `make crossed` | each block's shortest bench at six crossed corners, outside CI, recorded in the crossed corners document |
 | `make check` | all of the project's tests |
 | `make signoff` | the whole sign-off, `signoff run signoff/eupslice.toml` |
 | `bash .ci/run` | what CI runs: install, build, `make check`, the whole sign-off, and the pending list |
@@ -117,12 +126,21 @@ The test command is `make check`.
 
 ## Run times
 
-One conversion deck at tt took 10.9 minutes of wall time on one thread (+0.7 FS, 165 clock cycles of transient with the logic co-simulated, 653 s) in the clean-clone CI run of commit a1af7ec, eight decks side by side on 8 cores, and each -0.7 FS deck, which holds two conversions, about 21 minutes (1,177 to 1,260 s). The whole `bash .ci/run` took 33.3 minutes of wall time (1,996 s), against the 30 minutes it aims at; a second clean-clone run on commit 409933f, which changed only documents and the pending list, gave the same figures and stops in 33.0 minutes (1,983 s). The first cut's decks took about 10.5 and 20 minutes in the clean-clone run of commit 11e7b20, and its CI 31.7 to 58.6 minutes in three clean-clone runs: the machine's speed changes between runs by nearly a factor of two, so the Newton iteration counts below are the measure of the decks' cost. The plan's budget is 3 CPU minutes a deck, and the next stage's 6.
+A converter deck's cost is its Newton iterations times the cost of evaluating every PSP instance once, since ngspice evaluates the kit's OSDI devices at every iteration without bypass. The machine's speed changes between runs by up to a factor of three, so the iterations are the measure that carries from run to run, and CPU seconds are comparable only within one row of runs made side by side. Every converter deck prints its Newton iterations, time points and CPU seconds (ngspice's `rusage`) into its log.
 
-A profile of the first 20 us of that deck (ngspice on the deck that `signoff sim` writes for commit a1af7ec, schematic) counts 38,785 Newton iterations and 6,810 accepted time points with this clock generator, against 41,009 and about 6,050 for the first cut's. One converting cycle of the first cut, logged point by point, took about 1,340 iterations: about 480 in the 12 ns after the rising clock, 710 in the 15 ns after the falling clock and 140 in the rest, at 4 to 7 iterations an attempt at the edges. The co-simulated logic costs little (the same 20 us took 95 s with Icarus and 91 s with the control lines replayed from sources), and ideal clock phases in place of the clock generator took 29% fewer iterations. A generator of three delay units instead of six saved 6%, and the 0.1 pF loads that the stops need (below) gave most of it back, because each delayed edge now lasts about 1 ns.
+| Run | Newton iterations | Time points | CPU s | Conditions |
+|---|---|---|---|---|
+| Conversion deck at tt, +0.7 FS, whole, alone | @@ALONE_IT | @@ALONE_TP | @@ALONE_CPU | @@ALONE_COND |
+| The same deck beside the others | @@BESIDE_IT | @@BESIDE_TP | @@BESIDE_CPU | @@BESIDE_COND |
+| First 20 us at tt, +0.681 FS, design of commit 6864294 | 38,484 | 9,197 | 325 | three decks side by side with about ten other runs |
+| The same, design of commit 9025b3d | 50,359 | 14,650 | 478 | as above |
+| The same, commit 9025b3d with a 20 ns ceiling | 44,857 | 11,942 | 446 | as above |
+| Whole `bash .ci/run` in a clean clone | | | | @@CI |
 
-The one stop on 'timestep too small' examined with ngspice's debug output ran into this: one time step whose Newton iterations ran away and left the whole solution NaN, from which each shorter retry started, because ngspice evaluates the kit's OSDI models (PSP 103, R3) at the last iterate without prediction or limiting. The other stops report no cause or name vinp, which fits the same mechanism: vinp is only the first node that the convergence test checks. The states saved before the stops show where it starts: a node that holds a few fF switched inside a long step. In a step of 0.3 to 0.6 ns, long after the last clock edge, a gate's current can move such a node many volts past its rails in one iteration. In the first cut six of seven stops fell at the rise of phi2, where the last of six RC delay units starts the phase drivers, the comparator's reset and the DAC drive inside one such step. The clock generator now has three delay units and 0.1 pF on every node that a delayed edge switches, and the comparator's SR latch has 0.1 pF on each node, because at fast_hot a step that held the rising clock settled the latch in its other state (15 times in one deck before the load was added). In the DC sweep the stops fell from 4 of 14 runs to 3 of 14, and in CI from three runs to two: mismatch sample 6 stops in the start-up, in a 16 ns step while the slices' bias settles, and pd_release at slow_cold at 7.1 us, 3 ns after a falling clock (not examined). The stops examined that remain fall in the StrongARM's regeneration, whose nodes are fast by design, and in the start-up's long steps. The design failures document has the figures, under its second, third and fourth passes on the converter.
+Against the design of commit 6864294, the repairs cost 31% more Newton iterations and 47% more CPU. The 5 ns ceiling accounts for 12% of the iterations, because it adds about 90 accepted time points a clock cycle in the quiet stretches at 2 to 3 iterations each. The rest comes from the StrongARM's slower regeneration and the strobe chain, which add points after the clock edges (390 accepted points a cycle against 241), and from 75 more PSP instances (491 against 416, mostly the off-slice pulls and passes and the strobe chain), which make each iteration about 18% dearer. The plan's budget is 6 CPU minutes a deck, which no deck has met on this machine.
+
+The stops that the repairs remove all had one start. ngspice evaluates the kit's OSDI models (PSP 103, R3) at the last Newton iterate, with no prediction from the accepted points and no limiting, so one step whose iterations run away leaves a NaN solution from which every shorter retry starts, and the run stops with 'timestep too small'. Such a step is one in which a slowly moving node has let the step grow and a fast event that it starts falls inside it: an RC delay unit crossing its inverter's threshold, the supply ramp's end while the bias settles, or a strobe ramp that starts the StrongARM's regeneration. The converter decks now set a 5 ns step ceiling, the strobe is a chain of unloaded gates off the clock edge, the StrongARM regenerates with a time constant of 130 to 270 ps over the corners, and the clock reaches its pin from 50 Ohm with 0.5 ns edges. 0.1 pF stays on the clock generator's nodes that an RC unit's delayed edge switches and on the comparator's SR latch, with the reason beside each. The stop screen stopped in 3 of 34 runs on the design of commit 6864294 and in none of 34 on this design (stop screen document). The design failures document has the figures, under its passes on the converter.
 
 ## Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. At this stage that is the behavioural model and its SNDR and agreement rows, the common-centroid layout of `int1_core` with its extraction, the planted faults and the datasheet. The review of the first cut (R9 to R17 of the design review findings) is open as well: the mismatch and pd_release runs that stop, the run time, and the repairs listed there.
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints. At this stage that is the behavioural model and its SNDR and agreement rows, the common-centroid layout of `int1_core` with its extraction, the planted faults and the datasheet. Of the review findings, R10 (run time), R17's logic power and R20 (the summing nodes below ground at the start of phi2, to be shown with the overload record) are open.
