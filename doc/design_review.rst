@@ -99,16 +99,16 @@ what was tried.
        a full conversion with a looser solver setting flips the comparator's
        SR latch after its decision.
      - high
-     - Fixed with R18. The comparator's SR latch keeps 0.1 pF on each node,
+     - In part, with R18. The comparator's SR latch keeps 0.1 pF on each node,
        without which a long step after the rising clock settled it in its
        other state at fast_hot, and takes set and reset from the difference
        of the StrongARM's outputs. The one stop examined with ngspice's
        debug output was a Newton attempt that ran away and left the whole
        solution NaN (Design failures, third pass).
-     - No converter run stops in CI, in ``make sweep`` or in the stop screen
-       of the mended design (stop screen document); the conversion bench
-       prints latch_flips, the changes of the latched bit outside
-       strobe-to-reset, which is 0 in every conversion.
+     - Every converter run of CI completes; the stop screen (stop screen
+       document) and ``make sweep`` (DC input sweep document); the
+       conversion bench prints latch_flips, the changes of the latched bit
+       outside strobe-to-reset, which is 0 in every conversion.
    * - R10
      - One conversion deck costs 885 to 1070 CPU s against 3 minutes
        planned, and CI takes about an hour on 8 cores.
@@ -207,16 +207,21 @@ what was tried.
        sample 6 in a 16 ns step of the start-up, and the sweep's stops in
        the StrongARM's regeneration after a falling clock.
      - high
-     - Fixed. The converter decks have a 5 ns step ceiling. The strobe is
+     - In part. The converter decks have a 5 ns step ceiling. The strobe is
        the inverted clock behind eleven unloaded inverters and a buffer, and
        phi1e and phi1e_b fall with the clock in one gate. The StrongARM's
        latch devices are 0.6 um long, for a regeneration time constant of
        130 to 270 ps, and its SR latch is set and reset by the difference
        of its outputs, so it holds through their common-mode rise. The
        clock reaches its pin from 50 Ohm with 0.5 ns edges. 0.1 pF stays on
-       the nodes that a delayed RC edge switches and on the SR latch.
+       the nodes that a delayed RC edge switches and on the SR latch. The
+       stop screen went from 3 stops in 34 runs to none in 34, but the DC
+       sweep of the same design stopped once in 14 runs (slow_cold,
+       -0.13 FS, at 118.436 us, 2.7 ns after a falling clock, while the
+       StrongARM evaluated; steps had grown to 0.4 ns as its strobe
+       settled), so the pattern remains at slow_cold, rarer.
      - The stop screen, before and after (stop screen document); CI and
-       ``make sweep`` with no stop.
+       ``make sweep``.
    * - R19
      - About 40 conversion codes once the model bench and its fault run,
        over 400 CPU minutes, an hour on 8 cores.

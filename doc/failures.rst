@@ -470,3 +470,14 @@ Operating point of ota1_loop with the bias block
   frozen phases needed ngspice's transient fallback, as before. The int2 and
   summer sampling capacitors of the bench float in phi2. 1 GOhm paths on
   their plates and a nodeset of v1 at vcm removed every fallback.
+
+A stop in the StrongARM's evaluation at slow_cold
+  The DC sweep of the mended design (commit 9025b3d) stopped at slow_cold,
+  -0.13 FS, at 118.436 us, 2.7 ns after a falling clock and 1.4 ns after the
+  strobe. The accepted steps had grown from 0.1 to 0.4 ns while strobe_b
+  settled and the StrongARM's outputs rose together, and the next step held
+  the start of its regeneration (time constant about 270 ps at slow_cold).
+  It is the pattern of the review's R18, made rarer but not removed. The
+  same deck had taken 665,802 Newton iterations by then, twice those of the
+  whole 0.07 FS deck at slow_cold (313,700) for a similar number of time
+  points, which was not traced. Fix: none yet.
