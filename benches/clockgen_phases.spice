@@ -14,8 +14,8 @@ clock phases and non-overlap gaps of the clock generator
 vdig vdd_dig 0 {vdd}
 
 * CLOCK
-* Board driver of 50 Ohm with 0.5 ns edges into 1 pF of pin
-vclk clk_src 0 pulse(0 {vdd} 100n 0.5n 0.5n {period / 2 - 0.5n} {period})
+* Board driver of 50 Ohm with 0.1 ns edges into 1 pF of pin, as in the converter decks
+vclk clk_src 0 pulse(0 {vdd} 100n 0.1n 0.1n {period / 2 - 0.1n} {period})
 rclk clk_src clk 50
 cpin clk 0 1p
 

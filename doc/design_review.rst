@@ -170,7 +170,7 @@ what was tried.
        without decoupling or package.
      - medium
      - Fixed. The converter decks give vinp and vinn 1.5 pF of pad, clk,
-       rst_n and pd 1 pF, the clock a 50 Ohm driver with 0.5 ns edges, and
+       rst_n and pd 1 pF, the clock a 50 Ohm driver with 0.1 ns edges, and
        vrefp, vrefn and vcm a 1 Ohm board buffer with 100 nF behind 0.3 Ohm
        and 1.5 nH of package and a 1 pF pad. On chip each has 9.6 pF of
        MIM behind 16 Ohm of rppd, which damps the package ring. The
@@ -213,7 +213,7 @@ what was tried.
        latch devices are 0.6 um long, for a regeneration time constant of
        130 to 270 ps, and its SR latch is set and reset by the difference
        of its outputs, so it holds through their common-mode rise. The
-       clock reaches its pin from 50 Ohm with 0.5 ns edges. 0.1 pF stays on
+       clock reaches its pin from 50 Ohm with 0.1 ns edges. 0.1 pF stays on
        the nodes that a delayed RC edge switches and on the SR latch. The
        stop screen went from 3 stops in 34 runs to none in 34, but the DC
        sweep of the same design stopped once in 14 runs (slow_cold,

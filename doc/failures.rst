@@ -473,11 +473,31 @@ Operating point of ota1_loop with the bias block
 
 A stop in the StrongARM's evaluation at slow_cold
   The DC sweep of the mended design (commit 9025b3d) stopped at slow_cold,
-  -0.13 FS, at 118.436 us, 2.7 ns after a falling clock and 1.4 ns after the
-  strobe. The accepted steps had grown from 0.1 to 0.4 ns while strobe_b
-  settled and the StrongARM's outputs rose together, and the next step held
-  the start of its regeneration (time constant about 270 ps at slow_cold).
-  It is the pattern of the review's R18, made rarer but not removed. The
-  same deck had taken 665,802 Newton iterations by then, twice those of the
-  whole 0.07 FS deck at slow_cold (313,700) for a similar number of time
-  points, which was not traced. Fix: none yet.
+  -0.13 FS, at 118.436 us, 2.96 ns after a falling clock and 1.3 ns after the
+  strobe. Rerun with the nodes of the top level, the comparator and the
+  clock generator saved: the accepted steps grew 0.12, 0.11, 0.18, 0.21 and
+  0.40 ns while the StrongARM's outputs rose together to 0.47 and 0.49 V
+  (23 mV apart, the start of its regeneration, time constant about 270 ps at
+  slow_cold) and the first RC unit's inverter began its edge, and the next
+  step failed. Over the same deck the longest step between the strobe and a
+  50 mV split of the outputs is 0.18 ns in the median cycle and 0.4 to
+  0.57 ns in the cycles whose input is 1 to 1.5 mV, where the common-mode
+  rise lasts longest. It is the pattern of the review's R18 inside the
+  StrongARM itself: its outputs rise together for 0.7 to 2 ns at
+  slow_cold before the latch's NMOS pair conducts, and that rise lets the
+  step grow. Fix: none yet.
+
+A stop at the clock pin at fast_hot
+  The clean-clone CI run of commit b619d78 stopped at fast_hot, -0.7 FS, at
+  126.100 us, 0.33 ns into a rising clock. Rerun with nodes saved, the stop
+  came at the same point. The clock's 0.5 ns edge (50 Ohm, 1 pF) followed
+  twenty 5 ns steps, and the steps after its first breakpoint were 0.074,
+  0.149 and 0.105 ns, where the other cycles of the deck take 0.007 to 0.024
+  ns and then 2 to 13 ps steps through the input inverter's edge. The next
+  step had to hold the rest of the edge of the clock's first inverter (ckb
+  had left the supply and stood at 1.05 V). Fix: the decks drive the clock with
+  0.1 ns edges. The pin's edge is then set by 50 Ohm and 1 pF, and both ends
+  of the source's edge are breakpoints around the inverter's switching. Over
+  12 us at fast_hot the longest step in which the first inverter's output
+  moves by more than 10% of the supply fell from 0.126 to 0.038 ns, and the
+  Newton iterations by 4% (2% at slow_cold).

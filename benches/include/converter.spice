@@ -33,8 +33,13 @@ cpad_inp vinp 0 1.5p
 cpad_inn vinn 0 1.5p
 
 * CLOCK, RESET AND POWER-DOWN
-* The clock comes from a 50 Ohm driver with 0.5 ns edges. Each pin has 1 pF of pad.
-vclk clk_src 0 pulse(0 {vdd} 100n 0.5n 0.5n {period / 2 - 0.5n} {period})
+* The clock comes from a 50 Ohm driver with 0.1 ns edges. Each pin has 1 pF of pad,
+* so the pin's edge is set by 50 Ohm and 1 pF (about 0.1 ns, 10 to 90%). The
+* source's edge is a breakpoint at each end, so the solver's steps are a few
+* tens of ps while the first clock inverter switches. With 0.5 ns edges the steps
+* on the ramp grew to 0.15 ns and a step that held the inverter's whole edge
+* ended a run (design failures document, passes on the converter).
+vclk clk_src 0 pulse(0 {vdd} 100n 0.1n 0.1n {period / 2 - 0.1n} {period})
 rclk clk_src clk 50
 cpad_clk clk 0 1p
 vrst rst_n_src 0 pwl(0 0 200n 0 201n {vdd})
