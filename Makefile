@@ -26,9 +26,10 @@ sim: rtl
 # DC inputs across the usable range at tt and slow_cold, outside CI; the
 # results, stops included, go to the DC input sweep document
 SWEEP := -0.9,-0.47,-0.13,0.07,0.31,0.66,0.9
+SWEEP_COMMIT := $(shell git rev-parse --short HEAD)
 sweep: rtl
 	-signoff sim $(CONFIG) conversion --corner tt,slow_cold --at vin_fs=$(SWEEP) --samples 0 --out build/sweep
-	$(PYTHON) scripts/sweep_table.py build/sweep/spec/conversion > doc/dc_sweep.rst
+	$(PYTHON) scripts/sweep_table.py --commit $(SWEEP_COMMIT) build/sweep/spec/conversion > doc/dc_sweep.rst
 
 # Stop screen, outside CI: 40 us of conversion at eight DC inputs at every
 # corner, then pd_release and the mismatch samples whole. Which runs completed

@@ -207,19 +207,24 @@ what was tried.
        sample 6 in a 16 ns step of the start-up, and the sweep's stops in
        the StrongARM's regeneration after a falling clock.
      - high
-     - In part. The converter decks have a 5 ns step ceiling. The strobe is
-       the inverted clock behind eleven unloaded inverters and a buffer, and
-       phi1e and phi1e_b fall with the clock in one gate. The StrongARM's
-       latch devices are 0.6 um long, for a regeneration time constant of
-       130 to 270 ps, and its SR latch is set and reset by the difference
-       of its outputs, so it holds through their common-mode rise. The
-       clock reaches its pin from 50 Ohm with 0.1 ns edges. 0.1 pF stays on
-       the nodes that a delayed RC edge switches and on the SR latch. The
-       stop screen went from 3 stops in 34 runs to none in 34, but the DC
-       sweep of the same design stopped once in 14 runs (slow_cold,
-       -0.13 FS, at 118.436 us, 2.7 ns after a falling clock, while the
-       StrongARM evaluated; steps had grown to 0.4 ns as its strobe
-       settled), so the pattern remains at slow_cold, rarer.
+     - In part. The converter decks have a 5 ns step ceiling and drive the
+       clock with 0.1 ns edges from 50 Ohm, so both ends of the source's
+       edge are breakpoints around the switching of the clock's first
+       inverter. The strobe is the inverted clock behind eleven unloaded
+       inverters and a buffer, and phi1e and phi1e_b fall with the clock in
+       one gate. The StrongARM's latch devices are 0.6 um long, for a
+       regeneration time constant of 130 to 270 ps, and its SR latch is set
+       and reset by the difference of its outputs, so it holds through their
+       common-mode rise. 0.1 pF stays on the nodes that a delayed RC edge
+       switches and on the SR latch. The stop screen went from 3 stops in 34
+       runs to none in 34 (decks with 0.5 ns clock edges). Two stops of the
+       same design remain on record: the DC sweep at slow_cold, -0.13 FS,
+       2.96 ns after a falling clock, inside the StrongARM's common-mode rise
+       (steps grown to 0.4 ns; open), and the project's CI run of commit
+       b619d78 at fast_hot, -0.7 FS, 0.33 ns into a rising clock, where a
+       step on the clock's 0.5 ns ramp held the first inverter's edge (the
+       0.1 ns edges remove that start). The clean-clone CI run of commit
+       a4bf9c7 completed all 18 converter decks with no latch flip.
      - The stop screen, before and after (stop screen document); CI and
        ``make sweep``.
    * - R19
@@ -228,7 +233,10 @@ what was tried.
      - high
      - Budget: CI within 60 minutes on 8 cores until the model bench lands
        and 75 with it. Every converter deck prints its Newton iterations,
-       time points and CPU seconds.
+       time points and CPU seconds. Not met: the clean-clone CI run of commit
+       a4bf9c7 took 106 minutes on 8 cores, its -0.7 FS decks 63 to 68
+       minutes each, and the design's repairs cost 31% more Newton
+       iterations a deck than the design of commit 6864294.
      - The README's run-time table and the wall time of each clean-clone CI
        run.
    * - R20

@@ -488,7 +488,7 @@ A stop in the StrongARM's evaluation at slow_cold
   step grow. Fix: none yet.
 
 A stop at the clock pin at fast_hot
-  The clean-clone CI run of commit b619d78 stopped at fast_hot, -0.7 FS, at
+  The project's CI run of commit b619d78 stopped at fast_hot, -0.7 FS, at
   126.100 us, 0.33 ns into a rising clock. Rerun with nodes saved, the stop
   came at the same point. The clock's 0.5 ns edge (50 Ohm, 1 pF) followed
   twenty 5 ns steps, and the steps after its first breakpoint were 0.074,

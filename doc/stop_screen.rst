@@ -16,6 +16,11 @@ A run counts as completed when ngspice reports no step too small and the
 transient reaches its end: the deck's own end line, or, for decks older than
 that line, the waveform record reaching t_cut or the post script's codes.
 
+Both screens below ran decks whose clock source had 0.5 ns edges. Since commit
+a4bf9c7 the decks drive the clock with 0.1 ns edges (design failures
+document, a stop at the clock pin at fast_hot). The screen has not been run
+on those decks yet.
+
 Before the stop repairs, commit 070b6dd
 ---------------------------------------
 

@@ -1,8 +1,13 @@
 #!/usr/bin/env python3
 """Table of a DC input sweep of the conversion bench, from the run folders that signoff sim leaves.
 
-Usage: sweep_table.py FOLDER   (FOLDER holds one run folder a corner and input, such as tt_vin_fs_0.31)
+Usage: sweep_table.py [--commit HASH] [--cut NAME,...] FOLDER
+FOLDER holds one run folder a corner and input, such as tt_vin_fs_0.31.
 Prints reStructuredText: each run's codes and error, or where it stopped.
+--commit names the commit whose design and decks the runs simulated.
+--cut names run folders whose runs were ended from outside before their
+transient did; they are listed as having no result. Any other run without a
+stop or a result is an error.
 """
 
 import pathlib
@@ -19,7 +24,7 @@ class SweepError(ValueError):
     pass
 
 
-def run_row(folder):
+def run_row(folder, cut=()):
     """One run: corner, input and a description of its outcome."""
     match = FOLDER_NAME.match(folder.name)
     if not match:
@@ -32,6 +37,10 @@ def run_row(folder):
     if stop:
         return corner, vin, f"stopped at {float(stop[1]) * 1e6:.3f} us, 'timestep too small'"
     summary, latch = folder / "conversion_summary.txt", folder / "latch.txt"
+    if folder.name in cut:
+        if summary.exists():
+            raise SweepError(f"{folder.name}: named as cut off, but it has a summary")
+        return corner, vin, "no result: the run was ended from outside before its transient ended"
     if not summary.exists() or not latch.exists():
         raise SweepError(f"{folder.name}: neither a stop nor a summary and latch record")
     text = summary.read_text()
@@ -42,9 +51,12 @@ def run_row(folder):
     return corner, vin, f"{codes}; {results['error_pct']:.3f} %FS; {flips} latch flips"
 
 
-def table(folder):
-    rows = sorted((run_row(path) for path in pathlib.Path(folder).iterdir() if path.is_dir()),
-                  key=lambda row: (row[0], row[1]))
+def table(folder, commit=None, cut=()):
+    paths = [path for path in pathlib.Path(folder).iterdir() if path.is_dir()]
+    missing = set(cut) - {path.name for path in paths}
+    if missing:
+        raise SweepError(f"named as cut off but not in {folder}: {', '.join(sorted(missing))}")
+    rows = sorted((run_row(path, cut) for path in paths), key=lambda row: (row[0], row[1]))
     if not rows:
         raise SweepError(f"{folder}: no runs")
     lines = [
@@ -57,6 +69,10 @@ def table(folder):
         "latched bit outside strobe-to-reset during the conversions.",
         "A negative input converts +|vin| first, so its run holds two codes. Codes are",
         "given with the ideal code in brackets; the error is the worse of the run's codes.",
+    ]
+    if commit:
+        lines += [f"The runs simulated the design and decks of commit {commit}."]
+    lines += [
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -71,12 +87,20 @@ def table(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    argv = list(sys.argv[1:] if argv is None else argv)
+    commit, cut = None, ()
+    while len(argv) > 1 and argv[0] in ("--commit", "--cut"):
+        option, value = argv[0], argv[1]
+        argv = argv[2:]
+        if option == "--commit":
+            commit = value
+        else:
+            cut = tuple(name for name in value.split(",") if name)
     if len(argv) != 1:
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        print(table(argv[0]), end="")
+        print(table(argv[0], commit, cut), end="")
     except (OSError, SweepError, cf.SummaryError) as error:
         print(f"sweep table: {error}", file=sys.stderr)
         return 1

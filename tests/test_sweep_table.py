@@ -47,3 +47,20 @@ def test_foreign_folder_and_empty_sweep_fail(tmp_path):
     (tmp_path / "notes").mkdir()
     with pytest.raises(st.SweepError):
         st.table(tmp_path)
+
+
+def test_named_cut_run_is_listed_and_others_still_fail(tmp_path):
+    completed_run(tmp_path / "tt_vin_fs_0.7")
+    cut = tmp_path / "tt_vin_fs_0.9"
+    cut.mkdir()
+    (cut / "run.log").write_text("Circuit: run\n")
+    with pytest.raises(st.SweepError):
+        st.table(tmp_path)
+    text = st.table(tmp_path, commit="abc1234", cut=("tt_vin_fs_0.9",))
+    assert "no result: the run was ended from outside" in text
+    assert "commit abc1234" in text
+    with pytest.raises(st.SweepError):
+        st.table(tmp_path, cut=("tt_vin_fs_0.9", "tt_vin_fs_0.31"))
+    with pytest.raises(st.SweepError):
+        st.table(tmp_path, cut=("tt_vin_fs_0.7",))
+    assert st.main(["--cut", "tt_vin_fs_0.9", str(tmp_path)]) == 0

@@ -18,7 +18,7 @@ The first integrator is sliced into four identical folded-cascode OTAs on one ca
 
 ## Results
 
-Every figure below comes from the schematic (junction areas and estimated wire loads, no layout yet), simulated in ngspice with the kit's models by `signoff sim` at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C), on the design of commit 9025b3d. Each is the worst over the corners and conditions that its row names. The block benches and the conversions at 0 and +-0.7 FS are runs of that design by hand, the mismatch samples and pd_release come from its stop screen (stop screen document), and CI reruns every row and prints its own figures. The converter decks run gear at reltol 1e-3, trtol held at 7 and a 5 ns step ceiling. The behavioural model is not built yet, so its rows have no figure.
+Every figure below comes from the schematic (junction areas and estimated wire loads, no layout yet), simulated in ngspice with the kit's models by `signoff sim` at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C), on the design of commit 9025b3d. Each is the worst over the corners and conditions that its row names. Every figure of the table comes from the clean-clone CI run of commit a4bf9c7 (that design, with converter decks that drive the clock with 0.1 ns edges), and CI reruns every row and prints its own figures. The converter decks run gear at reltol 1e-3, trtol held at 7 and a 5 ns step ceiling. The behavioural model is not built yet, so its rows have no figure.
 
 | Row | Limit | Figure | Where | Bench |
 |---|---|---|---|---|
@@ -29,13 +29,13 @@ Every figure below comes from the schematic (junction areas and estimated wire l
 | First integrator CM loop phase margin | >= 45 deg | 85.6 deg | slow_cold, -20 C | ota1_loop |
 | Second OTA phase margin | >= 60 deg | 82.0 deg | fast_hot | ota2_loop |
 | Second integrator CM loop phase margin | >= 45 deg | 82.1 deg | slow_cold | ota2_loop |
-| DC code error at 0 and +-0.7 FS | <= 0.2 %FS | @@DC | @@DCWHERE | conversion |
+| DC code error at 0 and +-0.7 FS | <= 0.2 %FS | 0.018 %FS (2 codes) | tt, fast_hot | conversion |
 | DC code error at 0 FS, six mismatch samples | <= 0.2 %FS | 0.073 %FS (8 codes) | tt, sample 2 | conversion |
 | Average supply power, typical | <= 450 uW | 57.2 uW | tt, 0 FS | conversion |
-| First-integrator current ratio with slicing | <= 0.70 | @@SR | @@SRWHERE | conversion |
+| First-integrator current ratio with slicing | <= 0.70 | 0.669 | fast_hot, 0 FS | conversion |
 | Bias within 1% after power-down release | <= 20 us | 1.32 us | slow_cold | pd_release |
 | First code after power-down release | <= 120 us | 111.85 us | every corner | pd_release |
-| Error of that first code | <= 0.2 %FS | 0.036 %FS (4 codes) | tt | pd_release |
+| Error of that first code | <= 0.2 %FS | 0.018 %FS (2 codes) | tt, fast_hot | pd_release |
 | Bias within 1% after a 10 us supply ramp | <= 20 us | 9.71 us | slow_cold | supply_ramp |
 | Input-referred noise at 85 C (estimate from .noise) | <= 40 uVrms | 27.9 uVrms | fast_hot | noise |
 | SNDR at -6 dBFS, 1 kHz (model) | >= 66 dB | not built | | model |
@@ -45,13 +45,13 @@ Every figure below comes from the schematic (junction areas and estimated wire l
 | Routed logic setup and hold slack, slow and fast, 5% derate | >= 0 ns | 262 ns and 0.12 ns | | logic_flow |
 | Routed logic violations | 0 | 0 | | logic_flow |
 
-The logic rows are those of the clean-clone CI run of commit a1af7ec, and the logic and its flow have not changed since. The -0.7 FS conversion deck converts +0.7 FS first and switches the input while `ch_next` is high, so its figure is the worse of two codes from a converter already in use. @@CODES Every conversion, pd_release and mismatch run completed, with no latch flip.
+The logic rows are those of the clean-clone CI run of commit a1af7ec, and the logic and its flow have not changed since. The -0.7 FS conversion deck converts +0.7 FS first and switches the input while `ch_next` is high, so its figure is the worse of two codes from a converter already in use. The codes against the ideal 7718 and -7718 are 7716 (+0.7 FS) and 7716, -7718 (-0.7 FS) at tt, 7718 and 7718, -7718 at slow_cold, and 7716 and 7716, -7716 at fast_hot; 0 FS gives 0 at every corner. Every conversion, pd_release and mismatch run of that CI run completed, with no latch flip.
 
 The loop and noise benches take vcmi and the slices' and ota2's bias from the bias block, and ota1_loop runs both chop states. The noise figure is the per-cycle variance across Cs1 in each phase's frozen configuration, weighted by the squared CoI weights of the four-slice and one-slice cycles. The slices' flicker noise is chopped to fs/2 and left out. What the choppers leave unchopped (cascodes and bias) is counted.
 
 The average currents at tt, 0 FS are 32.3 uA for the first integrator (48.2 uA with four slices on), 11.9 uA for the bias, second integrator and comparator, and 3.4 uA for the clock generator and drivers (conversion deck by hand on commit 9025b3d). The control logic runs as RTL in these decks, so its own supply current is not in the power figure.
 
-Known shortfalls of the swing: the first integrator's linear output range is about +-0.40 V differential at slow_cold against a design target of +-0.5 V, and the ideal loop needs +-0.18 V at 0.7 FS and +-0.25 V at 0.9 FS there. The second integrator stays linear to +-0.53 V at slow_cold, while the ideal loop's v2 reaches 0.61 V at 0.9 FS. @@SWEEP
+Known shortfalls of the swing: the first integrator's linear output range is about +-0.40 V differential at slow_cold against a design target of +-0.5 V, and the ideal loop needs +-0.18 V at 0.7 FS and +-0.25 V at 0.9 FS there. The second integrator stays linear to +-0.53 V at slow_cold, while the ideal loop's v2 reaches 0.61 V at 0.9 FS. In the DC input sweep of this design (commit 62121cf, decks with 0.5 ns clock edges, DC input sweep document) every code that came out is within 0.045% FS, from -0.9 to +0.66 FS at tt and slow_cold, with no latch flip. One of its 14 decks stopped (slow_cold, -0.13 FS), and the two +0.9 FS decks were ended from outside before their transients ended, so they have no result.
 
 Each block's shortest bench was also run at six crossings of process, supply, temperature and passives (`make crossed`, crossed corners document). Every row that those benches feed is met there, the comparator decides inside its window, and the clock phases keep their gaps.
 
@@ -67,7 +67,7 @@ The comparator decides after the falling clock. The summer samples u, v1 and v2 
 
 `pd` powers the bias, slices and comparator down at once and clears the logic asynchronously. Release is synchronous, and the control waits 16 cycles for the bias before cycle 0. The first valid code comes 168 to 169 clock cycles after `pd` falls.
 
-The usable input range is ±0.9 FS (±0.45 V). The ideal loop stays within 0.2% FS only up to 0.953 FS, and an overload above the usable range is cleared by the next reset. On transistors, the conversions at ±0.9 FS at tt and slow_cold are @@SWEEP09 (DC input sweep document, commit 9025b3d); the overload case is not run yet.
+The usable input range is ±0.9 FS (±0.45 V). The ideal loop stays within 0.2% FS only up to 0.953 FS, and an overload above the usable range is cleared by the next reset. On transistors, the -0.9 FS decks at tt and slow_cold, which convert +0.9 FS first, give 9920 and -9918 at tt and 9920 and -9920 at slow_cold against ±9923 (DC input sweep document, commit 62121cf); the +0.9 FS decks of that sweep have no result; the overload case is not run yet.
 
 ## Ports
 
@@ -130,17 +130,18 @@ A converter deck's cost is its Newton iterations times the cost of evaluating ev
 
 | Run | Newton iterations | Time points | CPU s | Conditions |
 |---|---|---|---|---|
-| Conversion deck at tt, +0.7 FS, whole, alone | @@ALONE_IT | @@ALONE_TP | @@ALONE_CPU | @@ALONE_COND |
-| The same deck beside the others | @@BESIDE_IT | @@BESIDE_TP | @@BESIDE_CPU | @@BESIDE_COND |
+| Conversion deck at tt, +0.7 FS, whole, alone | not run | | | the whole deck has not been run alone on this design |
+| The same deck beside the others | 283,053 | 83,120 | 2,067 | clean-clone CI run of commit a4bf9c7, eight conversion decks and the loop benches side by side on 8 cores |
 | First 20 us at tt, +0.681 FS, design of commit 6864294 | 38,484 | 9,197 | 325 | three decks side by side with about ten other runs |
 | The same, design of commit 9025b3d | 50,359 | 14,650 | 478 | as above |
 | The same, commit 9025b3d with a 20 ns ceiling | 44,857 | 11,942 | 446 | as above |
-| Whole `bash .ci/run` in a clean clone | | | | @@CI |
+| Whole `bash .ci/run` in a clean clone, commit a4bf9c7 | | | | 6,369 s (106 minutes) of wall time on 8 cores; it failed only on a pending row that no longer covered a failure |
+| The project's CI run of commit b619d78 | | | | 6,678 s (111 minutes); it stopped in one deck |
 
-Against the design of commit 6864294, the repairs cost 31% more Newton iterations and 47% more CPU. The 5 ns ceiling accounts for 12% of the iterations, because it adds about 90 accepted time points a clock cycle in the quiet stretches at 2 to 3 iterations each. The rest comes from the StrongARM's slower regeneration and the strobe chain, which add points after the clock edges (390 accepted points a cycle against 241), and from 75 more PSP instances (491 against 416, mostly the off-slice pulls and passes and the strobe chain), which make each iteration about 18% dearer. The plan's budget is 6 CPU minutes a deck, which no deck has met on this machine.
+Against the design of commit 6864294, the repairs cost 31% more Newton iterations and 47% more CPU. The 5 ns ceiling accounts for 12% of the iterations, because it adds about 90 accepted time points a clock cycle in the quiet stretches at 2 to 3 iterations each. The rest comes from the StrongARM's slower regeneration and the strobe chain, which add points after the clock edges (390 accepted points a cycle against 241), and from 75 more PSP instances (491 against 416, mostly the off-slice pulls and passes and the strobe chain), which make each iteration about 18% dearer. The plan's budget is 6 CPU minutes a deck, which no deck has met on this machine. The 0.1 ns clock edges cost nothing: over the first 12 us of a deck they took 4% fewer Newton iterations at fast_hot and 2% fewer at slow_cold (runs by hand, side by side). CI misses its budget of 60 minutes on 8 cores: in the clean-clone run of commit a4bf9c7 the single-code decks took 34 to 38 minutes of wall time and the -0.7 FS decks, which convert two codes in series, 63 to 68 minutes, and the mismatch and pd_release decks ran in the waves after them.
 
-The stops that the repairs remove all had one start. ngspice evaluates the kit's OSDI models (PSP 103, R3) at the last Newton iterate, with no prediction from the accepted points and no limiting, so one step whose iterations run away leaves a NaN solution from which every shorter retry starts, and the run stops with 'timestep too small'. Such a step is one in which a slowly moving node has let the step grow and a fast event that it starts falls inside it: an RC delay unit crossing its inverter's threshold, the supply ramp's end while the bias settles, or a strobe ramp that starts the StrongARM's regeneration. The converter decks now set a 5 ns step ceiling, the strobe is a chain of unloaded gates off the clock edge, the StrongARM regenerates with a time constant of 130 to 270 ps over the corners, and the clock reaches its pin from 50 Ohm with 0.1 ns edges. 0.1 pF stays on the clock generator's nodes that an RC unit's delayed edge switches and on the comparator's SR latch, with the reason beside each. The stop screen stopped in 3 of 34 runs on the design of commit 6864294 and in none of 34 on this design (stop screen document). The pattern is rarer, not gone: the DC sweep of this design stopped once, at slow_cold, -0.13 FS, 2.7 ns after a falling clock, where the steps had grown to 0.4 ns while the StrongARM's outputs rose together and the next step held the start of its regeneration. The design failures document has the figures, under its passes on the converter.
+The stops that the repairs remove all had one start. ngspice evaluates the kit's OSDI models (PSP 103, R3) at the last Newton iterate, with no prediction from the accepted points and no limiting, so one step whose iterations run away leaves a NaN solution from which every shorter retry starts, and the run stops with 'timestep too small'. Such a step is one in which a slowly moving node has let the step grow and a fast event that it starts falls inside it: an RC delay unit crossing its inverter's threshold, the supply ramp's end while the bias settles, or a strobe ramp that starts the StrongARM's regeneration. The converter decks now set a 5 ns step ceiling, the strobe is a chain of unloaded gates off the clock edge, the StrongARM regenerates with a time constant of 130 to 270 ps over the corners, and the clock reaches its pin from 50 Ohm with 0.1 ns edges. 0.1 pF stays on the clock generator's nodes that an RC unit's delayed edge switches and on the comparator's SR latch, with the reason beside each. The stop screen stopped in 3 of 34 runs on the design of commit 6864294 and in none of 34 on this design (stop screen document, decks with 0.5 ns clock edges). The pattern is rarer, not gone. Two stops of this design are on record. The DC sweep stopped once in 14 decks, at slow_cold, -0.13 FS, 2.96 ns after a falling clock: the steps had grown to 0.4 ns while the StrongARM's outputs rose together, and the next step held the start of its regeneration. That start is open. The project's CI run of commit b619d78 stopped at fast_hot, -0.7 FS, 0.33 ns into a rising clock, where a step on the clock's 0.5 ns ramp held the edge of the clock's first inverter. The decks now drive the clock with 0.1 ns edges, and in the clean-clone CI run of commit a4bf9c7 every deck completed. Both decks that stopped had taken about twice the Newton iterations per accepted time point of every deck that completed (7.0 and 7.3 against 3.4 to 3.6); their accepted steps show no more step cuts than the others, and where those iterations went was not traced. The design failures document has the figures, under its passes on the converter.
 
 ## Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. At this stage that is the behavioural model and its SNDR and agreement rows, the common-centroid layout of `int1_core` with its extraction, the planted faults and the datasheet. Of the review findings, R10 (run time), R17's logic power and R20 (the summing nodes below ground at the start of phi2, to be shown with the overload record) are open.
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints. At this stage that is the behavioural model and its SNDR and agreement rows, the common-centroid layout of `int1_core` with its extraction, the planted faults and the datasheet. Of the review findings, R10 (run time), R17's logic power, R18's last start of a stop (the StrongARM's common-mode rise at slow_cold, seen once in the DC sweep), R19 (CI takes 106 minutes against 60) and R20 (the summing nodes below ground at the start of phi2, to be shown with the overload record) are open. The stop screen and the DC sweep have not been rerun on the decks with 0.1 ns clock edges, and the sweep's two +0.9 FS decks have no result.
