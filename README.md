@@ -18,7 +18,7 @@ The first integrator is sliced into four identical folded-cascode OTAs on one ca
 
 ## Results
 
-Every figure below comes from the schematic (junction areas and estimated wire loads, no layout yet), simulated in ngspice with the kit's models by `signoff sim` at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C), on the design of commit 9025b3d. Each is the worst over the corners and conditions that its row names. Every figure of the table comes from the clean-clone CI run of commit a4bf9c7 (that design, with converter decks that drive the clock with 0.1 ns edges), and CI reruns every row and prints its own figures. The converter decks run gear at reltol 1e-3, trtol held at 7 and a 5 ns step ceiling. The behavioural model is not built yet, so its rows have no figure.
+Every figure below comes from the schematic (junction areas and estimated wire loads, no layout yet), simulated in ngspice with the kit's models by `signoff sim` at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C), on the design of commit 9025b3d. Each is the worst over the corners and conditions that its row names. Every transistor figure of the table comes from the clean-clone CI run of commit a4bf9c7 (that design, with converter decks that drive the clock with 0.1 ns edges), and CI reruns every row and prints its own figures. The converter decks run gear at reltol 1e-3, trtol held at 7 and a 5 ns step ceiling. The behavioural model is not built yet, so its rows have no figure.
 
 | Row | Limit | Figure | Where | Bench |
 |---|---|---|---|---|
@@ -140,7 +140,7 @@ A converter deck's cost is its Newton iterations times the cost of evaluating ev
 
 Against the design of commit 6864294, the repairs cost 31% more Newton iterations and 47% more CPU. The 5 ns ceiling accounts for 12% of the iterations, because it adds about 90 accepted time points a clock cycle in the quiet stretches at 2 to 3 iterations each. The rest comes from the StrongARM's slower regeneration and the strobe chain, which add points after the clock edges (390 accepted points a cycle against 241), and from 75 more PSP instances (491 against 416, mostly the off-slice pulls and passes and the strobe chain), which make each iteration about 18% dearer. The plan's budget is 6 CPU minutes a deck, which no deck has met on this machine. The 0.1 ns clock edges cost nothing: over the first 12 us of a deck they took 4% fewer Newton iterations at fast_hot and 2% fewer at slow_cold (runs by hand, side by side). CI misses its budget of 60 minutes on 8 cores: in the clean-clone run of commit a4bf9c7 the single-code decks took 34 to 38 minutes of wall time and the -0.7 FS decks, which convert two codes in series, 63 to 68 minutes, and the mismatch and pd_release decks ran in the waves after them.
 
-The stops that the repairs remove all had one start. ngspice evaluates the kit's OSDI models (PSP 103, R3) at the last Newton iterate, with no prediction from the accepted points and no limiting, so one step whose iterations run away leaves a NaN solution from which every shorter retry starts, and the run stops with 'timestep too small'. Such a step is one in which a slowly moving node has let the step grow and a fast event that it starts falls inside it: an RC delay unit crossing its inverter's threshold, the supply ramp's end while the bias settles, or a strobe ramp that starts the StrongARM's regeneration. The converter decks now set a 5 ns step ceiling, the strobe is a chain of unloaded gates off the clock edge, the StrongARM regenerates with a time constant of 130 to 270 ps over the corners, and the clock reaches its pin from 50 Ohm with 0.1 ns edges. 0.1 pF stays on the clock generator's nodes that an RC unit's delayed edge switches and on the comparator's SR latch, with the reason beside each. The stop screen stopped in 3 of 34 runs on the design of commit 6864294 and in none of 34 on this design (stop screen document, decks with 0.5 ns clock edges). The pattern is rarer, not gone. Two stops of this design are on record. The DC sweep stopped once in 14 decks, at slow_cold, -0.13 FS, 2.96 ns after a falling clock: the steps had grown to 0.4 ns while the StrongARM's outputs rose together, and the next step held the start of its regeneration. That start is open. The project's CI run of commit b619d78 stopped at fast_hot, -0.7 FS, 0.33 ns into a rising clock, where a step on the clock's 0.5 ns ramp held the edge of the clock's first inverter. The decks now drive the clock with 0.1 ns edges, and in the clean-clone CI run of commit a4bf9c7 every deck completed. Both decks that stopped had taken about twice the Newton iterations per accepted time point of every deck that completed (7.0 and 7.3 against 3.4 to 3.6); their accepted steps show no more step cuts than the others, and where those iterations went was not traced. The design failures document has the figures, under its passes on the converter.
+The stops that the repairs remove all had one start. ngspice evaluates the kit's OSDI models (PSP 103, R3) at the last Newton iterate, with no prediction from the accepted points and no limiting, so one step whose iterations run away leaves a NaN solution from which every shorter retry starts, and the run stops with 'timestep too small'. Such a step is one in which a slowly moving node has let the step grow and a fast event that it starts falls inside it: an RC delay unit crossing its inverter's threshold, the supply ramp's end while the bias settles, or a strobe ramp that starts the StrongARM's regeneration. The converter decks now set a 5 ns step ceiling, the strobe is a chain of unloaded gates off the clock edge, the StrongARM regenerates with a time constant of 130 to 270 ps over the corners, and the clock reaches its pin from 50 Ohm with 0.1 ns edges. 0.1 pF stays on the clock generator's nodes that an RC unit's delayed edge switches and on the comparator's SR latch, with the reason beside each. The stop screen stopped in 3 of 34 runs on the design of commit 6864294 and in none of 34 on this design (stop screen document, decks with 0.5 ns clock edges). The pattern is rarer, not gone. Two stops of this design are on record. The DC sweep stopped once in 14 decks, at slow_cold, -0.13 FS, 2.96 ns after a falling clock: the steps had grown to 0.4 ns while the StrongARM's outputs rose together, and the next step held the start of its regeneration. That start is open. The project's CI run of commit b619d78 stopped at fast_hot, -0.7 FS, 0.33 ns into a rising clock, where a step on the clock's 0.5 ns ramp held the edge of the clock's first inverter. The decks now drive the clock with 0.1 ns edges, and in the clean-clone CI run of commit a4bf9c7 every deck completed. Both decks that stopped had taken about twice the Newton iterations per accepted time point of every deck that completed (7.0 and 7.3 against 3.3 to 3.6); their accepted steps show as many sharp step cuts per cycle as the first 12 us of a deck that completed, and where those iterations went was not traced. The design failures document has the figures, under its passes on the converter.
 
 ## Open items
 
