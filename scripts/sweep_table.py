@@ -10,6 +10,7 @@ transient did; they are listed as having no result. Any other run without a
 stop or a result is an error.
 """
 
+import argparse
 import pathlib
 import re
 import sys
@@ -87,20 +88,14 @@ def table(folder, commit=None, cut=()):
 
 
 def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
-    commit, cut = None, ()
-    while len(argv) > 1 and argv[0] in ("--commit", "--cut"):
-        option, value = argv[0], argv[1]
-        argv = argv[2:]
-        if option == "--commit":
-            commit = value
-        else:
-            cut = tuple(name for name in value.split(",") if name)
-    if len(argv) != 1:
-        print(__doc__, file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--commit", help="commit whose design and decks the runs simulated")
+    parser.add_argument("--cut", default="", help="run folders ended from outside, comma-separated")
+    parser.add_argument("folder")
+    args = parser.parse_args(argv)
+    commit, cut = args.commit, tuple(name for name in args.cut.split(",") if name)
     try:
-        print(table(argv[0], commit, cut), end="")
+        print(table(args.folder, commit, cut), end="")
     except (OSError, SweepError, cf.SummaryError) as error:
         print(f"sweep table: {error}", file=sys.stderr)
         return 1
