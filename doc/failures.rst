@@ -485,7 +485,21 @@ A stop in the StrongARM's evaluation at slow_cold
   rise lasts longest. It is the pattern of the review's R18 inside the
   StrongARM itself: its outputs rise together for 0.7 to 2 ns at
   slow_cold before the latch's NMOS pair conducts, and that rise lets the
-  step grow. Fix: none yet.
+  step grow. Over the first 12 us at +0.681 FS, with the comparator's nodes
+  saved, every cycle's decision took a step of 1.2 to 1.4 times the local
+  regeneration time constant (the largest growth of the outputs' split in one
+  step, median over the cycles: e^1.37 at slow_cold, e^1.19 at tt, e^1.17 at
+  fast_hot), so every cycle came close to a step that the solver cannot hold.
+  The breakpoints of the strobe edge do not help: from there the step doubles
+  at each point, and the latch nodes' charge (a few fF) is below ngspice's
+  charge tolerance, so the truncation error check does not see them. A charge
+  tolerance of 1e-16 C held the steps but doubled the Newton iterations. Fix:
+  the clock source holds a corner every 0.25 ns from 0.35 to 5.1 ns after each
+  falling edge, so the steps stay under about 0.13 ns while the comparator
+  decides. The same median growth fell to e^0.50, e^0.71 and e^0.75, for 15%,
+  8% and 6% more Newton iterations over those 12 us. At slow_cold a decision
+  on 0.2 mV ends about 7 ns after the falling edge (comparator_decide), after
+  the window, and is not covered.
 
 A stop at the clock pin at fast_hot
   The project's CI run of commit b619d78 stopped at fast_hot, -0.7 FS, at

@@ -39,7 +39,20 @@ cpad_inn vinn 0 1.5p
 * tens of ps while the first clock inverter switches. With 0.5 ns edges the steps
 * on the ramp grew to 0.15 ns and a step that held the inverter's whole edge
 * ended a run (design failures document, passes on the converter).
-vclk clk_src 0 pulse(0 {vdd} 100n 0.1n 0.1n {period / 2 - 0.1n} {period})
+* The source also holds a corner every 0.25 ns on its low level, from 0.35 to
+* 5.1 ns after each falling edge. Every corner is a breakpoint, after which the
+* solver restarts at a tenth of its step, so its steps stay under about 0.13 ns
+* while the comparator's strobe rises and the StrongARM regenerates (0.6 to 1.4 ns
+* after the falling edge at fast_hot, 1.3 to 2.7 ns at slow_cold; later for inputs
+* under a millivolt). Without them the steps grew to 0.23 ns at fast_hot and
+* 0.39 ns at slow_cold there, one to one and a half regeneration time constants,
+* and a step of that size ended a run at slow_cold (design failures document).
+vclk clk_src 0 pwl(0 0 0.1n {vdd} {period/2} {vdd} {period/2 + 0.1n} 0
++ {period/2 + 0.35n} 0 {period/2 + 0.6n} 0 {period/2 + 0.85n} 0 {period/2 + 1.1n} 0 {period/2 + 1.35n} 0
++ {period/2 + 1.6n} 0 {period/2 + 1.85n} 0 {period/2 + 2.1n} 0 {period/2 + 2.35n} 0 {period/2 + 2.6n} 0
++ {period/2 + 2.85n} 0 {period/2 + 3.1n} 0 {period/2 + 3.35n} 0 {period/2 + 3.6n} 0 {period/2 + 3.85n} 0
++ {period/2 + 4.1n} 0 {period/2 + 4.35n} 0 {period/2 + 4.6n} 0 {period/2 + 4.85n} 0 {period/2 + 5.1n} 0
++ {period} 0) r=0 td=100n
 rclk clk_src clk 50
 cpad_clk clk 0 1p
 vrst rst_n_src 0 pwl(0 0 200n 0 201n {vdd})
