@@ -485,14 +485,17 @@ A stop in the StrongARM's evaluation at slow_cold
   rise lasts longest. It is the pattern of the review's R18 inside the
   StrongARM itself: its outputs rise together for 0.7 to 2 ns at
   slow_cold before the latch's NMOS pair conducts, and that rise lets the
-  step grow. Over the first 12 us at +0.681 FS, with the comparator's nodes
+  step grow. On the decks of commit a4bf9c7 (0.1 ns clock edges) the same
+  deck ran on to 125 us with no stop, which shows only that the stop moved.
+  Over the first 12 us at +0.681 FS, with the comparator's nodes
   saved, every cycle's decision took a step of 1.2 to 1.4 times the local
   regeneration time constant (the largest growth of the outputs' split in one
   step, median over the cycles: e^1.37 at slow_cold, e^1.19 at tt, e^1.17 at
   fast_hot), so every cycle came close to a step that the solver cannot hold.
-  The breakpoints of the strobe edge do not help: from there the step doubles
-  at each point, and the latch nodes' charge (a few fF) is below ngspice's
-  charge tolerance, so the truncation error check does not see them. A charge
+  The fast strobe edge does not help: after it the step doubles at each
+  point, and the latch nodes hold a few fF, so their charge stays below
+  ngspice's charge tolerance (1e-14 C) and the truncation error check barely
+  sees them. A charge
   tolerance of 1e-16 C held the steps but doubled the Newton iterations. Fix:
   the clock source holds a corner every 0.25 ns from 0.35 to 5.1 ns after each
   falling edge, so the steps stay under about 0.13 ns while the comparator
