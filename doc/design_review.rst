@@ -218,13 +218,22 @@ what was tried.
        common-mode rise. 0.1 pF stays on the nodes that a delayed RC edge
        switches and on the SR latch. The stop screen went from 3 stops in 34
        runs to none in 34 (decks with 0.5 ns clock edges). Two stops of the
-       same design remain on record: the DC sweep at slow_cold, -0.13 FS,
+       same design are on record: the DC sweep at slow_cold, -0.13 FS,
        2.96 ns after a falling clock, inside the StrongARM's common-mode rise
-       (steps grown to 0.4 ns; open), and the project's CI run of commit
-       b619d78 at fast_hot, -0.7 FS, 0.33 ns into a rising clock, where a
-       step on the clock's 0.5 ns ramp held the first inverter's edge (the
-       0.1 ns edges remove that start). The clean-clone CI run of commit
-       a4bf9c7 completed all 18 converter decks with no latch flip.
+       (steps grown to 0.4 ns), and the project's CI run of commit b619d78 at
+       fast_hot, -0.7 FS, 0.33 ns into a rising clock, where a step on the
+       clock's 0.5 ns ramp held the first inverter's edge (the 0.1 ns edges
+       remove that start). Every decision took a step of 1.2 to 1.4 local
+       regeneration time constants, since the latch nodes' charge is below
+       ngspice's charge tolerance. Since commit 3a8e3ef the clock source
+       holds a corner every 0.25 ns from 0.35 to 5.1 ns after each falling
+       edge, so the steps stay under 0.13 ns while the comparator decides
+       (median 0.5 to 0.75 time constants, for 6 to 15% more Newton
+       iterations). On those decks the stop screen's 24 decks of 40 us, the
+       DC sweep's 14 decks and the clean-clone CI run's 18 converter decks ran with no stop. Open: a decision on
+       an input under about half a millivolt at slow_cold ends after the
+       corners, and the DC sweep's deck at slow_cold, +0.31 FS ended in a
+       time reversal of the co-simulation (cause not traced).
      - The stop screen, before and after (stop screen document); CI and
        ``make sweep``.
    * - R19
@@ -233,10 +242,16 @@ what was tried.
      - high
      - Budget: CI within 60 minutes on 8 cores until the model bench lands
        and 75 with it. Every converter deck prints its Newton iterations,
-       time points and CPU seconds. Not met: the clean-clone CI run of commit
-       a4bf9c7 took 106 minutes on 8 cores, its -0.7 FS decks 63 to 68
-       minutes each, and the design's repairs cost 31% more Newton
-       iterations a deck than the design of commit 6864294.
+       time points and analysis time, which is elapsed time on this build;
+       the README's table adds CPU seconds sampled from the processes. Not
+       met: the clean-clone CI run of commit a30c988 took 158 minutes on
+       8 cores beside the DC sweep's last decks (the project's CI run of
+       commit b8f2e2d took 104), and its 18 converter decks 728 CPU
+       minutes, 91 minutes of 8 cores even when packed without a gap. The
+       design's repairs cost 31% more Newton iterations a deck than the
+       design of commit 6864294, and the clock source's corners in the
+       comparator's decision 6 to 15% more. Meeting 60 minutes takes
+       about 40% less cost a code.
      - The README's run-time table and the wall time of each clean-clone CI
        run.
    * - R20

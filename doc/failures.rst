@@ -518,3 +518,18 @@ A stop at the clock pin at fast_hot
   12 us at fast_hot the longest step in which the first inverter's output
   moves by more than 10% of the supply fell from 0.126 to 0.038 ns, and the
   Newton iterations by 4% (2% at slow_cold).
+
+A co-simulation time reversal at slow_cold, +0.31 FS
+  The DC sweep of commit 3a8e3ef ran all 14 decks to their end with no stop,
+  but the deck at slow_cold, +0.31 FS printed "XSPICE time is behind vtime"
+  and "Error: time reversal (8.2766794e-05->8.276679137e-05) in Icarus Shim
+  VPI!" at 82.767 us, 83 ps into a rising clock edge: ngspice went back
+  2.85 ps after the control logic had advanced, although d_cosim runs it
+  irreversible, so that it sees accepted time points only. The logic ran
+  on out of step and the summary's code, 3448 against 3418, is not a
+  conversion result; signoff reported the deck's rows as not measured. The
+  first cut of the sweep table printed that code as a result; the table and
+  the stop screen now list a run whose log holds an ngspice error as having
+  no result. None of the 24 decks of the stop screen on the same commit
+  and none of the runs of the clean-clone CI run of commit a30c988 (the same
+  decks) printed the error. Cause not traced; fix: none yet.

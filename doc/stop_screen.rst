@@ -16,10 +16,16 @@ A run counts as completed when ngspice reports no step too small and the
 transient reaches its end: the deck's own end line, or, for decks older than
 that line, the waveform record reaching t_cut or the post script's codes.
 
-Both screens below ran decks whose clock source had 0.5 ns edges. Since commit
-a4bf9c7 the decks drive the clock with 0.1 ns edges (design failures
-document, a stop at the clock pin at fast_hot). The screen has not been run
-on those decks yet.
+The first two screens below ran decks whose clock source had 0.5 ns edges.
+Since commit a4bf9c7 the decks drive the clock with 0.1 ns edges (design
+failures document, a stop at the clock pin at fast_hot), and since commit
+3a8e3ef the clock source also holds the solver's steps under 0.13 ns while
+the comparator decides (design failures document, a stop in the StrongARM's
+evaluation at slow_cold). On those decks only the screen's 24 decks of 40 us
+were run, by the first command of ``make screen``; the three pd_release decks
+and the six mismatch samples whole, which CI also runs at those corners and
+samples, ran only in the clean-clone CI run of commit a30c988 (the same
+decks), where all completed with no error; they are not in the table below.
 
 Before the stop repairs, commit 070b6dd
 ---------------------------------------
@@ -248,3 +254,87 @@ After the stop repairs, commit 9025b3d
    * - pd_release
      - tt
      - completed (120.9 us)
+
+Steps held in the comparator's decision, 40 us decks, commit 3a8e3ef
+--------------------------------------------------------------------
+
+24 of 24 runs completed, 0 stopped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - Result
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.043
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.117
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.238
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.356
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.479
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.562
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.681
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.857
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.043
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.117
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.238
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.356
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.479
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.562
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.681
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.857
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.043
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.117
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.238
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.356
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.479
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.562
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.681
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.857
+     - completed (40.0 us)

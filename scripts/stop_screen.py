@@ -8,6 +8,7 @@ import sys
 
 STOP = re.compile(r"timestep too small[^\n]*?time\s*=\s*([-+0-9.eE]+)", re.IGNORECASE)
 REACHED = re.compile(r"^transient ran to\s+(\S+)\s+of\s+(\S+)\s*s\s*$", re.MULTILINE)
+ERROR = re.compile(r"^Error: (.*?)\s*$", re.MULTILINE)
 CUT = re.compile(r"^\.param\s+t_cut\s*=\s*(\S+)\s*$", re.MULTILINE)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -40,7 +41,8 @@ def last_time(record):
 def judge(log, deck="", record=None, post_ok=False):
     """Result of one run: ('completed', time) or ('stopped', time).
 
-    A run stopped if ngspice reports a step too small. Otherwise it completed
+    A run stopped if ngspice reports a step too small, and failed if it reports
+    any other error (the co-simulation's time reversal, say). Otherwise it completed
     if the deck's own line says that the transient ran to its end. Runs of
     decks that lack that line are judged by their waveform record, which must
     reach t_cut, or for whole conversions by the post script's codes.
@@ -48,6 +50,9 @@ def judge(log, deck="", record=None, post_ok=False):
     stop = STOP.search(log)
     if stop:
         return "stopped", float(stop.group(1))
+    error = ERROR.search(log)
+    if error:
+        return "failed", error.group(1)
     if re.search(r"simulation\(s\) aborted", log):
         raise ScreenError("transient aborted without a step-size stop")
     reached = REACHED.search(log)
@@ -92,11 +97,13 @@ def read_run(path):
 def section(commit, label, results):
     title = f"{label}, commit {commit}"
     stopped = sum(1 for _, _, (result, _) in results if result == "stopped")
+    failed = sum(1 for _, _, (result, _) in results if result == "failed")
     lines = [
         title,
         "-" * len(title),
         "",
-        f"{len(results) - stopped} of {len(results)} runs completed, {stopped} stopped.",
+        f"{len(results) - stopped - failed} of {len(results)} runs completed, {stopped} stopped"
+        + (f", {failed} failed with another error." if failed else "."),
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -106,7 +113,12 @@ def section(commit, label, results):
         "     - Result",
     ]
     for bench, name, (result, time) in results:
-        text = f"stopped at {time * 1e6:.3f} us" if result == "stopped" else f"completed ({time * 1e6:.1f} us)"
+        if result == "stopped":
+            text = f"stopped at {time * 1e6:.3f} us"
+        elif result == "failed":
+            text = f"failed: ngspice reported '{time}'"
+        else:
+            text = f"completed ({time * 1e6:.1f} us)"
         lines += [f"   * - {bench}", f"     - {name}", f"     - {text}"]
     return "\n".join(lines) + "\n"
 
@@ -143,7 +155,8 @@ def main(argv=None):
     document = doc.read_text() if doc.exists() else ""
     doc.write_text(merge(document, args.commit, section(args.commit, args.label, results)))
     stopped = sum(1 for _, _, (result, _) in results if result == "stopped")
-    print(f"stop screen: {len(results) - stopped} of {len(results)} runs completed, {stopped} stopped")
+    failed = sum(1 for _, _, (result, _) in results if result == "failed")
+    print(f"stop screen: {len(results) - stopped - failed} of {len(results)} runs completed, {stopped} stopped, {failed} failed")
     return 0
 
 

@@ -4,6 +4,8 @@
 Usage: sweep_table.py [--commit HASH] [--cut NAME,...] FOLDER
 FOLDER holds one run folder a corner and input, such as tt_vin_fs_0.31.
 Prints reStructuredText: each run's codes and error, or where it stopped.
+A run whose log holds an ngspice error line has no result, whatever codes its
+summary holds.
 --commit names the commit whose design and decks the runs simulated.
 --cut names run folders whose runs were ended from outside before their
 transient did; they are listed as having no result. Any other run without a
@@ -19,6 +21,7 @@ import conversion_figures as cf
 
 FOLDER_NAME = re.compile(r"^(?P<corner>[a-z_]+?)_vin_fs_(?P<vin>-?[0-9.]+)$")
 STOP = re.compile(r"Timestep too small; time = (\S+?),")
+ERROR = re.compile(r"^Error: (.*?)\s*$", re.MULTILINE)
 
 
 class SweepError(ValueError):
@@ -34,9 +37,14 @@ def run_row(folder, cut=()):
     log = folder / "run.log"
     if not log.exists():
         raise SweepError(f"{folder.name}: no run.log")
-    stop = STOP.search(log.read_text(errors="replace"))
+    text = log.read_text(errors="replace")
+    stop = STOP.search(text)
     if stop:
         return corner, vin, f"stopped at {float(stop[1]) * 1e6:.3f} us, 'timestep too small'"
+    error = ERROR.search(text)
+    if error:
+        # What the run wrote after an error (codes included) is not a result.
+        return corner, vin, f"no result: ngspice reported '{error[1]}'"
     summary, latch = folder / "conversion_summary.txt", folder / "latch.txt"
     if folder.name in cut:
         if summary.exists():

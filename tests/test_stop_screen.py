@@ -22,6 +22,15 @@ def test_stop_wins_over_end_line():
     assert stop_screen.judge(log)[0] == "stopped"
 
 
+def test_other_error_fails_the_run():
+    log = "Error: time reversal (8.2766794e-05->8.276679137e-05) in Icarus Shim VPI!\ntransient ran to 4E-05 of 4E-05 s\n"
+    result, text = stop_screen.judge(log)
+    assert result == "failed" and "time reversal" in text
+    section = stop_screen.section("abc1234", "Screen", [("conversion", "tt_x", (result, text))])
+    assert "0 of 1 runs completed, 0 stopped, 1 failed" in section
+    assert "failed: ngspice reported 'time reversal" in section
+
+
 def test_end_line_completes():
     assert stop_screen.judge("transient ran to 4E-05 of 4E-05 s\n") == ("completed", pytest.approx(4e-5))
 

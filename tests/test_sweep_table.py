@@ -64,3 +64,12 @@ def test_named_cut_run_is_listed_and_others_still_fail(tmp_path):
     with pytest.raises(st.SweepError):
         st.table(tmp_path, cut=("tt_vin_fs_0.7",))
     assert st.main(["--cut", "tt_vin_fs_0.9", str(tmp_path)]) == 0
+
+
+def test_run_with_an_error_has_no_result(tmp_path):
+    completed_run(tmp_path / "slow_cold_vin_fs_0.31")
+    log = tmp_path / "slow_cold_vin_fs_0.31" / "run.log"
+    log.write_text("Circuit: run\nError: time reversal (8.2766794e-05->8.276679137e-05) in Icarus Shim VPI!\n")
+    text = st.table(tmp_path)
+    assert "no result: ngspice reported 'time reversal" in text
+    assert "7718 (7718)" not in text

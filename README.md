@@ -18,7 +18,7 @@ The first integrator is sliced into four identical folded-cascode OTAs on one ca
 
 ## Results
 
-Every figure below comes from the schematic (junction areas and estimated wire loads, no layout yet), simulated in ngspice with the kit's models by `signoff sim` at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C), on the design of commit 9025b3d. Each is the worst over the corners and conditions that its row names. Every transistor figure of the table comes from the clean-clone CI run of commit a4bf9c7 (that design, with converter decks that drive the clock with 0.1 ns edges), and CI reruns every row and prints its own figures. The converter decks run gear at reltol 1e-3, trtol held at 7 and a 5 ns step ceiling. The behavioural model is not built yet, so its rows have no figure.
+Every figure below comes from the schematic (junction areas and estimated wire loads, no layout yet), simulated in ngspice with the kit's models by `signoff sim` at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C), on the design of commit 9025b3d. Each is the worst over the corners and conditions that its row names. Every transistor figure of the table comes from the clean-clone CI run of commit a30c988 (that design, with converter decks that drive the clock with 0.1 ns edges and hold the solver's steps in the comparator's decision), and CI reruns every row and prints its own figures. The converter decks run gear at reltol 1e-3, trtol held at 7 and a 5 ns step ceiling, and their clock source holds the solver's steps under 0.13 ns for 5 ns after each falling clock edge, while the comparator decides. The behavioural model is not built yet, so its rows have no figure.
 
 | Row | Limit | Figure | Where | Bench |
 |---|---|---|---|---|
@@ -45,13 +45,13 @@ Every figure below comes from the schematic (junction areas and estimated wire l
 | Routed logic setup and hold slack, slow and fast, 5% derate | >= 0 ns | 262 ns and 0.12 ns | | logic_flow |
 | Routed logic violations | 0 | 0 | | logic_flow |
 
-The logic rows are those of the clean-clone CI run of commit a1af7ec, and the logic and its flow have not changed since. The -0.7 FS conversion deck converts +0.7 FS first and switches the input while `ch_next` is high, so its figure is the worse of two codes from a converter already in use. The codes against the ideal 7718 and -7718 are 7716 (+0.7 FS) and 7716, -7718 (-0.7 FS) at tt, 7718 and 7718, -7718 at slow_cold, and 7716 and 7716, -7716 at fast_hot; 0 FS gives 0 at every corner. Every conversion, pd_release and mismatch run of that CI run completed, with no latch flip.
+The logic rows are those of the clean-clone CI run of commit a1af7ec, and the logic and its flow have not changed since. The -0.7 FS conversion deck converts +0.7 FS first and switches the input while `ch_next` is high, so its figure is the worse of two codes from a converter already in use. The codes against the ideal 7718 and -7718 are 7716 (+0.7 FS) and 7716, -7718 (-0.7 FS) at tt, 7718 and 7718, -7718 at slow_cold, and 7716 and 7716, -7716 at fast_hot; 0 FS gives 0 at every corner. Every conversion, pd_release and mismatch run of that CI run completed, with no latch flip and no error in its log. The figures and codes are those of the clean-clone CI run of commit a4bf9c7 to the last digit shown.
 
 The loop and noise benches take vcmi and the slices' and ota2's bias from the bias block, and ota1_loop runs both chop states. The noise figure is the per-cycle variance across Cs1 in each phase's frozen configuration, weighted by the squared CoI weights of the four-slice and one-slice cycles. The slices' flicker noise is chopped to fs/2 and left out. What the choppers leave unchopped (cascodes and bias) is counted.
 
 The average currents at tt, 0 FS are 32.3 uA for the first integrator (48.2 uA with four slices on), 11.9 uA for the bias, second integrator and comparator, and 3.4 uA for the clock generator and drivers (conversion deck by hand on commit 9025b3d). The control logic runs as RTL in these decks, so its own supply current is not in the power figure.
 
-Known shortfalls of the swing: the first integrator's linear output range is about +-0.40 V differential at slow_cold against a design target of +-0.5 V, and the ideal loop needs +-0.18 V at 0.7 FS and +-0.25 V at 0.9 FS there. The second integrator stays linear to +-0.53 V at slow_cold, while the ideal loop's v2 reaches 0.61 V at 0.9 FS. In the DC input sweep of this design (commit 62121cf, decks with 0.5 ns clock edges, DC input sweep document) every code that came out is within 0.045% FS, from -0.9 to +0.66 FS at tt and slow_cold, with no latch flip. One of its 14 decks stopped (slow_cold, -0.13 FS), and the two +0.9 FS decks were ended from outside before their transients ended, so they have no result.
+Known shortfalls of the swing: the first integrator's linear output range is about +-0.40 V differential at slow_cold against a design target of +-0.5 V, and the ideal loop needs +-0.18 V at 0.7 FS and +-0.25 V at 0.9 FS there. The second integrator stays linear to +-0.53 V at slow_cold, while the ideal loop's v2 reaches 0.61 V at 0.9 FS. In the DC input sweep of this design on the decks of commit 3a8e3ef (DC input sweep document), all 14 decks ran to their end with no stop and no latch flip, and every code is within 0.045% FS, from -0.9 to +0.9 FS at tt and slow_cold. One deck has no result: at slow_cold, +0.31 FS, ngspice reported a time reversal of the logic's co-simulation at 82.767 us (design failures document), so the code that it wrote after that is not a conversion result.
 
 Each block's shortest bench was also run at six crossings of process, supply, temperature and passives (`make crossed`, crossed corners document). Every row that those benches feed is met there, the comparator decides inside its window, and the clock phases keep their gaps.
 
@@ -67,7 +67,7 @@ The comparator decides after the falling clock. The summer samples u, v1 and v2 
 
 `pd` powers the bias, slices and comparator down at once and clears the logic asynchronously. Release is synchronous, and the control waits 16 cycles for the bias before cycle 0. The first valid code comes 168 to 169 clock cycles after `pd` falls.
 
-The usable input range is ±0.9 FS (±0.45 V). The ideal loop stays within 0.2% FS only up to 0.953 FS, and an overload above the usable range is cleared by the next reset. On transistors, the -0.9 FS decks at tt and slow_cold, which convert +0.9 FS first, give 9920 and -9918 at tt and 9920 and -9920 at slow_cold against ±9923 (DC input sweep document, commit 62121cf); the +0.9 FS decks of that sweep have no result; the overload case is not run yet.
+The usable input range is ±0.9 FS (±0.45 V). The ideal loop stays within 0.2% FS only up to 0.953 FS, and an overload above the usable range is cleared by the next reset. On transistors, the -0.9 FS decks at tt and slow_cold, which convert +0.9 FS first, give 9924 and -9918 at tt and 9920 and -9920 at slow_cold against ±9923, and the +0.9 FS decks give 9924 and 9920 (DC input sweep document, commit 3a8e3ef); the overload case is not run yet.
 
 ## Ports
 
@@ -126,22 +126,28 @@ The test command is `make check`.
 
 ## Run times
 
-A converter deck's cost is its Newton iterations times the cost of evaluating every PSP instance once, since ngspice evaluates the kit's OSDI devices at every iteration without bypass. The machine's speed changes between runs by up to a factor of three, so the iterations are the measure that carries from run to run, and CPU seconds are comparable only within one row of runs made side by side. Every converter deck prints its Newton iterations, time points and CPU seconds (ngspice's `rusage`) into its log.
+A converter deck's cost is its Newton iterations times the cost of evaluating every PSP instance once, since ngspice evaluates the kit's OSDI devices at every iteration without bypass. The iterations are deterministic for a given deck and carry from run to run. Every converter deck prints its Newton iterations, time points and analysis time (ngspice's `rusage`) into its log. That analysis time is elapsed time on this build, not CPU time: a 295 s run that shared its core gave 129 s of user CPU. A deck that shares the machine's cores with others therefore shows more seconds than its CPU spent, and the seconds compare only within one row of runs made side by side. The CPU seconds below were read from the processes by sampling them every 20 s while they ran (last sample before the end, so up to 20 s short).
 
-| Run | Newton iterations | Time points | CPU s | Conditions |
-|---|---|---|---|---|
-| Conversion deck at tt, +0.7 FS, whole, alone | not run | | | the whole deck has not been run alone on this design |
-| The same deck beside the others | 283,053 | 83,120 | 2,067 | clean-clone CI run of commit a4bf9c7, eight conversion decks and the loop benches side by side on 8 cores |
-| First 20 us at tt, +0.681 FS, design of commit 6864294 | 38,484 | 9,197 | 325 | three decks side by side with about ten other runs |
-| The same, design of commit 9025b3d | 50,359 | 14,650 | 478 | as above |
-| The same, commit 9025b3d with a 20 ns ceiling | 44,857 | 11,942 | 446 | as above |
-| Whole `bash .ci/run` in a clean clone, commit a4bf9c7 | | | | 6,369 s (106 minutes) of wall time on 8 cores; it failed only on a pending row that no longer covered a failure |
-| The project's CI run of commit b619d78 | | | | 6,678 s (111 minutes); it stopped in one deck |
+| Run | Newton iterations | Time points | Analysis s (elapsed) | CPU s | Conditions |
+|---|---|---|---|---|---|
+| Conversion deck at tt, +0.7 FS, whole, alone | not run | | | | the whole deck has not been run alone on this design |
+| The same deck beside the others | 306,712 | 93,478 | 4,030 | 2,044 | clean-clone CI run of commit a30c988, eight conversion decks side by side with the DC sweep's last decks on 8 cores |
+| The same deck, decks of commit a4bf9c7 | 283,053 | 83,120 | 2,067 | not sampled | clean-clone CI run of that commit, eight conversion decks and the loop benches side by side |
+| First 12 us at +0.681 FS, decks of commit a4bf9c7, slow_cold / tt / fast_hot | 29,797 / 29,239 / 28,737 | 8,409 / 8,649 / 8,829 | | | runs by hand with the comparator's nodes saved, side by side with other runs |
+| The same with the clock source's corners in the comparator's decision (commit 3a8e3ef) | 34,327 / 31,655 / 30,534 | 9,818 / 9,697 / 9,629 | | | as above |
+| 40 us decks of the stop screen, commit 3a8e3ef, tt / slow_cold / fast_hot | 107,586 to 111,179 / 116,048 to 118,120 / 102,339 to 106,094 | | | | eight inputs at each corner, eight decks side by side with the DC sweep |
+| First 20 us at tt, +0.681 FS, design of commit 6864294 | 38,484 | 9,197 | 325 | | three decks side by side with about ten other runs |
+| The same, design of commit 9025b3d | 50,359 | 14,650 | 478 | | as above |
+| The same, commit 9025b3d with a 20 ns ceiling | 44,857 | 11,942 | 446 | | as above |
+| Whole `bash .ci/run` in a clean clone, commit a30c988 | | | | | 9,466 s (158 minutes) of wall time on 8 cores, beside the DC sweep's last decks for all but its last 14 minutes; its 18 converter decks took 728 CPU minutes |
+| The project's CI run of commit b8f2e2d | | | | | 6,228 s (104 minutes) |
+| Whole `bash .ci/run` in a clean clone, commit 23d36a2 | | | | | 8,047 s (134 minutes) of wall time on 8 cores |
+| Whole `bash .ci/run` in a clean clone, commit a4bf9c7 | | | | | 6,369 s (106 minutes); it failed only on a pending row that no longer covered a failure |
 
-Against the design of commit 6864294, the repairs cost 31% more Newton iterations and 47% more CPU. The 5 ns ceiling accounts for 12% of the iterations, because it adds about 90 accepted time points a clock cycle in the quiet stretches at 2 to 3 iterations each. The rest comes from the StrongARM's slower regeneration and the strobe chain, which add points after the clock edges (390 accepted points a cycle against 241), and from 75 more PSP instances (491 against 416, mostly the off-slice pulls and passes and the strobe chain), which make each iteration about 18% dearer. The plan's budget is 6 CPU minutes a deck, which no deck has met on this machine. The 0.1 ns clock edges cost nothing: over the first 12 us of a deck they took 4% fewer Newton iterations at fast_hot and 2% fewer at slow_cold (runs by hand, side by side). CI misses its budget of 60 minutes on 8 cores: in the clean-clone run of commit a4bf9c7 the single-code decks took 34 to 38 minutes of wall time and the -0.7 FS decks, which convert two codes in series, 63 to 68 minutes, and the mismatch and pd_release decks ran in the waves after them.
+Against the design of commit 6864294, the repairs cost 31% more Newton iterations and 47% more analysis time. The 5 ns ceiling accounts for 12% of the iterations, because it adds about 90 accepted time points a clock cycle in the quiet stretches at 2 to 3 iterations each; at tt, 0.681 FS, with the clock source's corners, about 130 of the 457 accepted points a cycle fall in the quiet stretches where the ceiling sets the step (12 us run by hand). The rest comes from the StrongARM's slower regeneration and the strobe chain, which add points after the clock edges (390 accepted points a cycle against 241), and from 75 more PSP instances (491 against 416, mostly the off-slice pulls and passes and the strobe chain), which make each iteration about 18% dearer. The clock source's corners in the comparator's decision add 6 to 15% to the iterations (12 us runs above; the tt deck at 0.66 FS of the DC sweep took 308,156 iterations). The plan's budget is 6 CPU minutes a deck, which no deck has met on this machine. CI misses its budget of 60 minutes on 8 cores. It runs 15 single-code decks and three -0.7 FS decks that convert two codes in series, 21 codes of 32 to 37 CPU minutes each beside the others: 728 CPU minutes in the clean-clone CI run of commit a30c988, which is 91 minutes of the machine's eight cores even when packed without a gap. Meeting 60 minutes takes about 40% less cost a code, more than the levers measured so far: the 5 ns ceiling's 12%, or a 20 ns ceiling's 11% fewer iterations over 20 us.
 
-The stops that the repairs remove all had one start. ngspice evaluates the kit's OSDI models (PSP 103, R3) at the last Newton iterate, with no prediction from the accepted points and no limiting, so one step whose iterations run away leaves a NaN solution from which every shorter retry starts, and the run stops with 'timestep too small'. Such a step is one in which a slowly moving node has let the step grow and a fast event that it starts falls inside it: an RC delay unit crossing its inverter's threshold, the supply ramp's end while the bias settles, or a strobe ramp that starts the StrongARM's regeneration. The converter decks now set a 5 ns step ceiling, the strobe is a chain of unloaded gates off the clock edge, the StrongARM regenerates with a time constant of 130 to 270 ps over the corners, and the clock reaches its pin from 50 Ohm with 0.1 ns edges. 0.1 pF stays on the clock generator's nodes that an RC unit's delayed edge switches and on the comparator's SR latch, with the reason beside each. The stop screen stopped in 3 of 34 runs on the design of commit 6864294 and in none of 34 on this design (stop screen document, decks with 0.5 ns clock edges). The pattern is rarer, not gone. Two stops of this design are on record. The DC sweep stopped once in 14 decks, at slow_cold, -0.13 FS, 2.96 ns after a falling clock: the steps had grown to 0.4 ns while the StrongARM's outputs rose together, and the next step held the start of its regeneration. That start is open. The project's CI run of commit b619d78 stopped at fast_hot, -0.7 FS, 0.33 ns into a rising clock, where a step on the clock's 0.5 ns ramp held the edge of the clock's first inverter. The decks now drive the clock with 0.1 ns edges, and in the clean-clone CI run of commit a4bf9c7 every deck completed. Both decks that stopped had taken about twice the Newton iterations per accepted time point of every deck that completed (7.0 and 7.3 against 3.3 to 3.6); their accepted steps show as many sharp step cuts per cycle as the first 12 us of a deck that completed, and where those iterations went was not traced. The design failures document has the figures, under its passes on the converter.
+The stops that the repairs remove all had one start. ngspice evaluates the kit's OSDI models (PSP 103, R3) at the last Newton iterate, with no prediction from the accepted points and no limiting, so one step whose iterations run away leaves a NaN solution from which every shorter retry starts, and the run stops with 'timestep too small'. Such a step is one in which a slowly moving node has let the step grow and a fast event that it starts falls inside it: an RC delay unit crossing its inverter's threshold, the supply ramp's end while the bias settles, or a strobe ramp that starts the StrongARM's regeneration. The converter decks now set a 5 ns step ceiling, the strobe is a chain of unloaded gates off the clock edge, the StrongARM regenerates with a time constant of 130 to 270 ps over the corners, the clock reaches its pin from 50 Ohm with 0.1 ns edges, and the clock source holds a corner every 0.25 ns from 0.35 to 5.1 ns after each falling edge. Each corner is a breakpoint, so the steps stay under 0.13 ns while the StrongARM's outputs rise together and regenerate. Without the corners, every decision took a step of 1.2 to 1.4 local regeneration time constants (median over the cycles of 12 us runs at each corner, runs by hand), because the latch nodes' charge is below ngspice's charge tolerance and the truncation error check lets the step double through the common-mode rise; with them the median is 0.5 to 0.75, for 6 to 15% more Newton iterations. 0.1 pF stays on the clock generator's nodes that an RC unit's delayed edge switches and on the comparator's SR latch, with the reason beside each. The stop screen stopped in 3 of 34 runs on the design of commit 6864294 and in none of 34 on this design (decks with 0.5 ns clock edges); on the decks of commit 3a8e3ef its 24 decks of 40 us all completed (stop screen document). On those decks the DC sweep ran all 14 decks to their end, and the clean-clone CI run of commit a30c988 ran its 18 converter decks with no stop, no error and no latch flip. The sweep's deck at slow_cold, +0.31 FS ran to its end but printed a time reversal of the logic's co-simulation at 82.767 us, 83 ps into a rising clock edge, and has no result; the cause is not traced (design failures document). The decks that stopped on the way here had taken about twice the Newton iterations per accepted time point of every deck that completed (7.0 and 7.3 against 3.3 to 3.6), and where those iterations went was not traced. The design failures document has the figures, under its passes on the converter.
 
 ## Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. At this stage that is the behavioural model and its SNDR and agreement rows, the common-centroid layout of `int1_core` with its extraction, the planted faults and the datasheet. Of the review findings, R10 (run time), R17's logic power, R18's last start of a stop (the StrongARM's common-mode rise at slow_cold, seen once in the DC sweep), R19 (CI takes 106 minutes against 60) and R20 (the summing nodes below ground at the start of phi2, to be shown with the overload record) are open. The stop screen and the DC sweep have not been rerun on the decks with 0.1 ns clock edges, and the sweep's two +0.9 FS decks have no result.
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints. At this stage that is the behavioural model and its SNDR and agreement rows, the common-centroid layout of `int1_core` with its extraction, the planted faults and the datasheet. Of the review findings, R10 (run time), R17's logic power, R19 (CI takes 104 to 158 minutes against 60) and R20 (the summing nodes below ground at the start of phi2, to be shown with the overload record) are open, and R18 is met only for decisions inside the clock source's corners: a decision on an input under about half a millivolt at slow_cold ends after them. The DC sweep's deck at slow_cold, +0.31 FS ended in a time reversal of the co-simulation, whose cause is not traced. The stop screen's pd_release decks and mismatch samples were not run apart from CI on the decks of commit 3a8e3ef, and no converter deck has been run at the crossed corners.
