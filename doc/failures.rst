@@ -532,4 +532,9 @@ A co-simulation time reversal at slow_cold, +0.31 FS
   the stop screen now list a run whose log holds an ngspice error as having
   no result. None of the 24 decks of the stop screen on the same commit
   and none of the runs of the clean-clone CI run of commit a30c988 (the same
-  decks) printed the error. Cause not traced; fix: none yet.
+  decks) printed the error. Read in d_cosim's source, not yet reproduced:
+  the message comes when ngspice reports an accepted step at or before the
+  co-simulator's own time, which the Icarus shim sets to the time of an
+  output event when it stops early, so the logic had run to an output event
+  2.85 ps past the point that ngspice then accepted. Cause not traced; fix:
+  none yet.
