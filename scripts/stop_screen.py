@@ -39,7 +39,7 @@ def last_time(record):
 
 
 def judge(log, deck="", record=None, post_ok=False):
-    """Result of one run: ('completed', time) or ('stopped', time).
+    """Result of one run: ('completed', time), ('stopped', time) or ('failed', message).
 
     A run stopped if ngspice reports a step too small, and failed if it reports
     any other error (the co-simulation's time reversal, say). Otherwise it completed

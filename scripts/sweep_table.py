@@ -18,10 +18,10 @@ import re
 import sys
 
 import conversion_figures as cf
+from stop_screen import ERROR
 
 FOLDER_NAME = re.compile(r"^(?P<corner>[a-z_]+?)_vin_fs_(?P<vin>-?[0-9.]+)$")
 STOP = re.compile(r"Timestep too small; time = (\S+?),")
-ERROR = re.compile(r"^Error: (.*?)\s*$", re.MULTILINE)
 
 
 class SweepError(ValueError):
