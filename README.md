@@ -150,4 +150,4 @@ The stops that the repairs remove all had one start. ngspice evaluates the kit's
 
 ## Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. At this stage that is the behavioural model and its SNDR and agreement rows, the common-centroid layout of `int1_core` with its extraction, the planted faults and the datasheet. Of the review findings, R10 (run time), R17's logic power, R19 (CI takes 104 to 158 minutes against 60) and R20 (the summing nodes below ground at the start of phi2, to be shown with the overload record) are open, and R18 is met only for decisions inside the clock source's corners: a decision on an input under about half a millivolt at slow_cold ends after them. The DC sweep's deck at slow_cold, +0.31 FS ended in a time reversal of the co-simulation, whose cause is not traced. The stop screen's pd_release decks and mismatch samples were not run apart from CI on the decks of commit 3a8e3ef, and no converter deck has been run at the crossed corners.
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints. At this stage that is the behavioural model and its SNDR and agreement rows, the common-centroid layout of `int1_core` with its extraction, the planted faults and the datasheet, and two of the project's own rows: CI's run time against its budget and the DC sweep deck that ended in a co-simulation time reversal. Of the review findings, R10 (run time), R17's logic power, R19 (CI takes 104 to 158 minutes against 60) and R20 (the summing nodes below ground at the start of phi2, to be shown with the overload record) are open, and R18 is met only for decisions inside the clock source's corners: a decision on an input under about half a millivolt at slow_cold ends after them. The DC sweep's deck at slow_cold, +0.31 FS ended in a time reversal of the co-simulation, whose cause is not traced. The stop screen's pd_release decks and mismatch samples were not run apart from CI on the decks of commit 3a8e3ef, and no converter deck has been run at the crossed corners.
