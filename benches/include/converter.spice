@@ -47,12 +47,17 @@ cpad_inn vinn 0 1.5p
 * under a millivolt). Without them the steps grew to 0.23 ns at fast_hot and
 * 0.39 ns at slow_cold there, one to one and a half regeneration time constants,
 * and a step of that size ended a run at slow_cold (design failures document).
-vclk clk_src 0 pwl(0 0 0.1n {vdd} {period/2} {vdd} {period/2 + 0.1n} 0
-+ {period/2 + 0.35n} 0 {period/2 + 0.6n} 0 {period/2 + 0.85n} 0 {period/2 + 1.1n} 0 {period/2 + 1.35n} 0
-+ {period/2 + 1.6n} 0 {period/2 + 1.85n} 0 {period/2 + 2.1n} 0 {period/2 + 2.35n} 0 {period/2 + 2.6n} 0
-+ {period/2 + 2.85n} 0 {period/2 + 3.1n} 0 {period/2 + 3.35n} 0 {period/2 + 3.6n} 0 {period/2 + 3.85n} 0
-+ {period/2 + 4.1n} 0 {period/2 + 4.35n} 0 {period/2 + 4.6n} 0 {period/2 + 4.85n} 0 {period/2 + 5.1n} 0
-+ {period} 0) r=0 td=100n
+* The waveform is built from PULSE sources in series, the corners from four each
+* of five zero-volt ones. A repeating PWL source is not used: at a period boundary
+* whose remainder rounds above the period (82.766708 us at this period), ngspice
+* 45 gives it the value of the source loaded before it, which put a second rising
+* edge on the clock pin at slow_cold (design failures document).
+vclk clk_a 0 pulse(0 {vdd} 100n 0.1n 0.1n {period/2 - 0.1n} {period})
+vcorner1 clk_b clk_a pulse(0 0 {100n + period/2 + 0.35n} 0.25n 0.25n 0.25n {period})
+vcorner2 clk_c clk_b pulse(0 0 {100n + period/2 + 1.35n} 0.25n 0.25n 0.25n {period})
+vcorner3 clk_d clk_c pulse(0 0 {100n + period/2 + 2.35n} 0.25n 0.25n 0.25n {period})
+vcorner4 clk_e clk_d pulse(0 0 {100n + period/2 + 3.35n} 0.25n 0.25n 0.25n {period})
+vcorner5 clk_src clk_e pulse(0 0 {100n + period/2 + 4.35n} 0.25n 0.25n 0.25n {period})
 rclk clk_src clk 50
 cpad_clk clk 0 1p
 vrst rst_n_src 0 pwl(0 0 200n 0 201n {vdd})
