@@ -519,22 +519,27 @@ A stop at the clock pin at fast_hot
   moves by more than 10% of the supply fell from 0.126 to 0.038 ns, and the
   Newton iterations by 4% (2% at slow_cold).
 
-A co-simulation time reversal at slow_cold, +0.31 FS
-  The DC sweep of commit 3a8e3ef ran all 14 decks to their end with no stop,
-  but the deck at slow_cold, +0.31 FS printed "XSPICE time is behind vtime"
-  and "Error: time reversal (8.2766794e-05->8.276679137e-05) in Icarus Shim
-  VPI!" at 82.767 us, 83 ps into a rising clock edge: ngspice went back
-  2.85 ps after the control logic had advanced, although d_cosim runs it
-  irreversible, so that it sees accepted time points only. The logic ran
-  on out of step and the summary's code, 3448 against 3418, is not a
-  conversion result; signoff reported the deck's rows as not measured. The
-  first cut of the sweep table printed that code as a result; the table and
-  the stop screen now list a run whose log holds an ngspice error as having
-  no result. None of the 24 decks of the stop screen on the same commit
-  and none of the runs of the clean-clone CI run of commit a30c988 (the same
-  decks) printed the error. Read in d_cosim's source, not yet reproduced:
-  the message comes when ngspice reports an accepted step at or before the
-  co-simulator's own time, which the Icarus shim sets to the time of an
-  output event when it stops early, so the logic had run to an output event
-  2.85 ps past the point that ngspice then accepted. Cause not traced; fix:
-  none yet.
+A second clock edge from the repeating clock source at slow_cold
+  The DC sweep of commit 3a8e3ef ran all 14 decks to their end, but the deck
+  at slow_cold, +0.31 FS printed "XSPICE time is behind vtime" and "Error:
+  time reversal (8.2766794e-05->8.276679137e-05) in Icarus Shim VPI!" at
+  82.767 us, and its code was 3448 against 3418 (signoff reported the deck's
+  rows as not measured). Rerun by hand with the clock's nodes saved, the run
+  printed the same lines at the same time. The time point that ngspice
+  accepted at 82.766708 us, where the rising clock edge starts, had the clock
+  source at 1.08 V instead of 0. The pin rose to 0.88 V in that 245 ps step,
+  fell back to 0.53 V, below the logic's threshold of 0.54 V, and rose again
+  with the real edge, so the logic saw two rising edges 76 ps apart and chop
+  changed twice. The error lines came 86 ps into the edge, while the logic
+  answered the second one. The cause is ngspice 45's repeating PWL source:
+  at a time whose remainder over the period rounds 1.3e-21 s above the
+  period, its search finds no segment and the source keeps the value of the
+  source loaded before it. At this period only 82.766708 us (cycle 124) does
+  so within 330 periods, so every converter deck holds that point in its
+  first conversion. A small deck with the clock source alone gave 0 V there,
+  and 1.08 V with a 1.08 V source beside it, at that time point only. In a
+  rerun of the sweep deck that ended at 82.7675 us the pin fell only to
+  0.546 V, so the edge came early but once. Fix: the decks build the clock
+  from PULSE sources, its corners from five zero-volt PULSE sources in
+  series. The small deck with them gives the same 20 corners a cycle and no
+  wrong value over 330 periods.
