@@ -232,8 +232,10 @@ what was tried.
        iterations). On those decks the stop screen's 24 decks of 40 us, the
        DC sweep's 14 decks and the clean-clone CI run's 18 converter decks ran with no stop. Open: a decision on
        an input under about half a millivolt at slow_cold ends after the
-       corners, and the DC sweep's deck at slow_cold, +0.31 FS ended in a
-       time reversal of the co-simulation (cause not traced).
+       corners. The DC sweep's deck at slow_cold, +0.31 FS ended in a time
+       reversal of the co-simulation. Its cause was a second clock edge,
+       made by ngspice's repeating PWL source at 82.766708 us, not R18's
+       pattern, and the decks now build the clock from PULSE sources.
      - The stop screen, before and after (stop screen document); CI and
        ``make sweep``.
    * - R19
@@ -251,7 +253,11 @@ what was tried.
        design's repairs cost 31% more Newton iterations a deck than the
        design of commit 6864294, and the clock source's corners in the
        comparator's decision 6 to 15% more. Meeting 60 minutes takes
-       about 40% less cost a code.
+       about 40% less cost a code. Alone the tt +0.7 FS deck takes 1,876 CPU
+       seconds, so the 18 decks that the locked rows need are three rounds
+       of 8 cores, about 100 minutes. Three attempts over 20 us of that deck
+       saved 7% (10 ns ceiling), 4% (corners every 0.35 ns) and 0% (KLU)
+       of the iterations, and none was kept. Taken to be out of reach.
      - The README's run-time table and the wall time of each clean-clone CI
        run.
    * - R20

@@ -542,4 +542,6 @@ A second clock edge from the repeating clock source at slow_cold
   0.546 V, so the edge came early but once. Fix: the decks build the clock
   from PULSE sources, its corners from five zero-volt PULSE sources in
   series. The small deck with them gives the same 20 corners a cycle and no
-  wrong value over 330 periods.
+  wrong value over 330 periods. On these decks (commit 0530d08, through
+  `signoff sim`) the slow_cold, +0.31 FS deck gave 3418 against 3418 with no
+  error line and no latch flip, and the tt deck 3416 as before.

@@ -51,7 +51,7 @@ The loop and noise benches take vcmi and the slices' and ota2's bias from the bi
 
 The average currents at tt, 0 FS are 32.3 uA for the first integrator (48.2 uA with four slices on), 11.9 uA for the bias, second integrator and comparator, and 3.4 uA for the clock generator and drivers (conversion deck by hand on commit 9025b3d). The control logic runs as RTL in these decks, so its own supply current is not in the power figure.
 
-Known shortfalls of the swing: the first integrator's linear output range is about +-0.40 V differential at slow_cold against a design target of +-0.5 V, and the ideal loop needs +-0.18 V at 0.7 FS and +-0.25 V at 0.9 FS there. The second integrator stays linear to +-0.53 V at slow_cold, while the ideal loop's v2 reaches 0.61 V at 0.9 FS. In the DC input sweep of this design on the decks of commit 3a8e3ef (DC input sweep document), all 14 decks ran to their end with no stop and no latch flip, and every code is within 0.045% FS, from -0.9 to +0.9 FS at tt and slow_cold. One deck has no result: at slow_cold, +0.31 FS, ngspice reported a time reversal of the logic's co-simulation at 82.767 us (design failures document), so the code that it wrote after that is not a conversion result.
+Known shortfalls of the swing: the first integrator's linear output range is about +-0.40 V differential at slow_cold against a design target of +-0.5 V, and the ideal loop needs +-0.18 V at 0.7 FS and +-0.25 V at 0.9 FS there. The second integrator stays linear to +-0.53 V at slow_cold, while the ideal loop's v2 reaches 0.61 V at 0.9 FS. In the DC input sweep of this design on the decks of commit 3a8e3ef (DC input sweep document), all 14 decks ran to their end with no stop and no latch flip, and every code is within 0.045% FS, from -0.9 to +0.9 FS at tt and slow_cold. One deck had no result: at slow_cold, +0.31 FS, ngspice's repeating PWL clock source took another source's value at one time point, 82.766708 us, and gave the clock pin a second rising edge, after which ngspice reported a time reversal of the logic's co-simulation (design failures document). The decks now build the clock from PULSE sources, and on them (commit 0530d08) that deck converts to 3418 against 3418 and the tt deck at +0.31 FS to 3416, with no error line and no latch flip. The other twelve decks of the sweep have not been rerun on the PULSE clock.
 
 Each block's shortest bench was also run at six crossings of process, supply, temperature and passives (`make crossed`, crossed corners document). Every row that those benches feed is met there, the comparator decides inside its window, and the clock phases keep their gaps.
 
@@ -130,12 +130,16 @@ A converter deck's cost is its Newton iterations times the cost of evaluating ev
 
 | Run | Newton iterations | Time points | Analysis s (elapsed) | CPU s | Conditions |
 |---|---|---|---|---|---|
-| Conversion deck at tt, +0.7 FS, whole, alone | not run | | | | the whole deck has not been run alone on this design |
+| Conversion deck at tt, +0.7 FS, whole, alone | 306,712 | 93,478 | 1,911 | 1,876 | the deck of the clean-clone CI run of commit a30c988, run by hand beside one to six other one-thread runs on 8 cores, CPU seconds from time(1); its code and summary are those of that CI run |
 | The same deck beside the others | 306,712 | 93,478 | 4,030 | 2,044 | clean-clone CI run of commit a30c988, eight conversion decks side by side with the DC sweep's last decks on 8 cores |
 | The same deck, decks of commit a4bf9c7 | 283,053 | 83,120 | 2,067 | not sampled | clean-clone CI run of that commit, eight conversion decks and the loop benches side by side |
 | First 12 us at +0.681 FS, decks of commit a4bf9c7, slow_cold / tt / fast_hot | 29,797 / 29,239 / 28,737 | 8,409 / 8,649 / 8,829 | | | runs by hand with the comparator's nodes saved, side by side with other runs |
 | The same with the clock source's corners in the comparator's decision (commit 3a8e3ef) | 34,327 / 31,655 / 30,534 | 9,818 / 9,697 / 9,629 | | | as above |
 | 40 us decks of the stop screen, commit 3a8e3ef, tt / slow_cold / fast_hot | 107,586 to 111,179 / 116,048 to 118,120 / 102,339 to 106,094 | | | | eight inputs at each corner, eight decks side by side with the DC sweep |
+| First 20 us at tt, +0.7 FS, decks of commit a30c988 | 53,759 | 16,446 | 292 | 292 | five runs by hand side by side with two others on 8 cores, CPU seconds from time(1) |
+| The same with a 10 ns ceiling | 50,025 | 14,618 | 273 | 273 | as above |
+| The same with a corner every 0.35 ns instead of 0.25 ns | 51,678 | 15,769 | 277 | 277 | as above |
+| The same with KLU set, and with Sparse set | 53,760 and 53,759 | 16,444 and 16,446 | 283 and 283 | 283 and 282 | as above |
 | First 20 us at tt, +0.681 FS, design of commit 6864294 | 38,484 | 9,197 | 325 | | three decks side by side with about ten other runs |
 | The same, design of commit 9025b3d | 50,359 | 14,650 | 478 | | as above |
 | The same, commit 9025b3d with a 20 ns ceiling | 44,857 | 11,942 | 446 | | as above |
@@ -146,8 +150,10 @@ A converter deck's cost is its Newton iterations times the cost of evaluating ev
 
 Against the design of commit 6864294, the repairs cost 31% more Newton iterations and 47% more analysis time. The 5 ns ceiling accounts for 12% of the iterations, because it adds about 90 accepted time points a clock cycle in the quiet stretches at 2 to 3 iterations each; at tt, 0.681 FS, with the clock source's corners, about 130 of the 457 accepted points a cycle fall in the quiet stretches where the ceiling sets the step (12 us run by hand). The rest comes from the StrongARM's slower regeneration and the strobe chain, which add points after the clock edges (390 accepted points a cycle against 241), and from 75 more PSP instances (491 against 416, mostly the off-slice pulls and passes and the strobe chain), which make each iteration about 18% dearer. The clock source's corners in the comparator's decision add 6 to 15% to the iterations (12 us runs above; the tt deck at 0.66 FS of the DC sweep took 308,156 iterations). The plan's budget is 6 CPU minutes a deck, which no deck has met on this machine. CI misses its budget of 60 minutes on 8 cores. It runs 15 single-code decks and three -0.7 FS decks that convert two codes in series, 21 codes of 32 to 37 CPU minutes each beside the others: 728 CPU minutes in the clean-clone CI run of commit a30c988, which is 91 minutes of the machine's eight cores even when packed without a gap. Meeting 60 minutes takes about 40% less cost a code, more than the levers measured so far: the 5 ns ceiling's 12%, or a 20 ns ceiling's 11% fewer iterations over 20 us.
 
-The stops that the repairs remove all had one start. ngspice evaluates the kit's OSDI models (PSP 103, R3) at the last Newton iterate, with no prediction from the accepted points and no limiting, so one step whose iterations run away leaves a NaN solution from which every shorter retry starts, and the run stops with 'timestep too small'. Such a step is one in which a slowly moving node has let the step grow and a fast event that it starts falls inside it: an RC delay unit crossing its inverter's threshold, the supply ramp's end while the bias settles, or a strobe ramp that starts the StrongARM's regeneration. The converter decks now set a 5 ns step ceiling, the strobe is a chain of unloaded gates off the clock edge, the StrongARM regenerates with a time constant of 130 to 270 ps over the corners, the clock reaches its pin from 50 Ohm with 0.1 ns edges, and the clock source holds a corner every 0.25 ns from 0.35 to 5.1 ns after each falling edge. Each corner is a breakpoint, so the steps stay under 0.13 ns while the StrongARM's outputs rise together and regenerate. Without the corners, every decision took a step of 1.2 to 1.4 local regeneration time constants (median over the cycles of 12 us runs at each corner, runs by hand), because the latch nodes' charge is below ngspice's charge tolerance and the truncation error check lets the step double through the common-mode rise; with them the median is 0.5 to 0.75, for 6 to 15% more Newton iterations. 0.1 pF stays on the clock generator's nodes that an RC unit's delayed edge switches and on the comparator's SR latch, with the reason beside each. The stop screen stopped in 3 of 34 runs on the design of commit 6864294 and in none of 34 on this design (decks with 0.5 ns clock edges); on the decks of commit 3a8e3ef its 24 decks of 40 us all completed (stop screen document). On those decks the DC sweep ran all 14 decks to their end, and the clean-clone CI run of commit a30c988 ran its 18 converter decks with no stop, no error and no latch flip. The sweep's deck at slow_cold, +0.31 FS ran to its end but printed a time reversal of the logic's co-simulation at 82.767 us, 83 ps into a rising clock edge, and has no result; the cause is not traced (design failures document). The decks that stopped on the way here had taken about twice the Newton iterations per accepted time point of every deck that completed (7.0 and 7.3 against 3.3 to 3.6), and where those iterations went was not traced. The design failures document has the figures, under its passes on the converter.
+We take the 60-minute budget to be out of reach for this design on this machine. The locked rows need 18 converter decks (nine DC inputs and corners, six mismatch samples, three pd_release), each of them at least one conversion of 168.5 clock cycles with the start-up. Alone, the tt +0.7 FS deck takes 306,712 Newton iterations and 1,876 CPU seconds (31 minutes, 6.1 ms an iteration for 491 PSP instances), and side by side in the clean-clone CI run of commit a30c988 it took 9% more. Eight cores then need three rounds of such decks, about 100 minutes, and even packed without a gap the 18 decks are 91 minutes. Sixty minutes is less than two such rounds, so it needs about 40% less cost a code. Three attempts on the first 20 us of that deck were measured side by side (rows above) and none was kept: a 10 ns ceiling saved 7% of the iterations but doubles the step that R18's start-up guard allows, a corner every 0.35 ns in the comparator's decision saved 4% but lengthens the steps that hold the StrongARM's regeneration, and KLU against Sparse left the iterations unchanged and the time within 3%. The cost is the PSP instances times the Newton iterations, and the repairs that removed the stops added to both (31% more iterations and 18% more instances than the design of commit 6864294).
+
+The stops that the repairs remove all had one start. ngspice evaluates the kit's OSDI models (PSP 103, R3) at the last Newton iterate, with no prediction from the accepted points and no limiting, so one step whose iterations run away leaves a NaN solution from which every shorter retry starts, and the run stops with 'timestep too small'. Such a step is one in which a slowly moving node has let the step grow and a fast event that it starts falls inside it: an RC delay unit crossing its inverter's threshold, the supply ramp's end while the bias settles, or a strobe ramp that starts the StrongARM's regeneration. The converter decks now set a 5 ns step ceiling, the strobe is a chain of unloaded gates off the clock edge, the StrongARM regenerates with a time constant of 130 to 270 ps over the corners, the clock reaches its pin from 50 Ohm with 0.1 ns edges, and the clock source holds a corner every 0.25 ns from 0.35 to 5.1 ns after each falling edge. Each corner is a breakpoint, so the steps stay under 0.13 ns while the StrongARM's outputs rise together and regenerate. Without the corners, every decision took a step of 1.2 to 1.4 local regeneration time constants (median over the cycles of 12 us runs at each corner, runs by hand), because the latch nodes' charge is below ngspice's charge tolerance and the truncation error check lets the step double through the common-mode rise; with them the median is 0.5 to 0.75, for 6 to 15% more Newton iterations. 0.1 pF stays on the clock generator's nodes that an RC unit's delayed edge switches and on the comparator's SR latch, with the reason beside each. The stop screen stopped in 3 of 34 runs on the design of commit 6864294 and in none of 34 on this design (decks with 0.5 ns clock edges); on the decks of commit 3a8e3ef its 24 decks of 40 us all completed (stop screen document). On those decks the DC sweep ran all 14 decks to their end, and the clean-clone CI run of commit a30c988 ran its 18 converter decks with no stop, no error and no latch flip. The sweep's deck at slow_cold, +0.31 FS ran to its end but printed a time reversal of the logic's co-simulation at 82.767 us. Its cause was not this pattern but a wrong value of the repeating PWL clock source at one time point, which gave the clock pin a second rising edge; the decks now build the clock from PULSE sources (design failures document). The decks that stopped on the way here had taken about twice the Newton iterations per accepted time point of every deck that completed (7.0 and 7.3 against 3.3 to 3.6), and where those iterations went was not traced. The design failures document has the figures, under its passes on the converter.
 
 ## Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. At this stage that is the behavioural model and its SNDR and agreement rows, the common-centroid layout of `int1_core` with its extraction, the planted faults and the datasheet, and two of the project's own rows: CI's run time against its budget and the DC sweep deck that ended in a co-simulation time reversal. Of the review findings, R10 (run time), R17's logic power, R19 (CI takes 104 to 158 minutes against 60) and R20 (the summing nodes below ground at the start of phi2, to be shown with the overload record) are open, and R18 is met only for decisions inside the clock source's corners: a decision on an input under about half a millivolt at slow_cold ends after them. The DC sweep's deck at slow_cold, +0.31 FS ended in a time reversal of the co-simulation, whose cause is not traced. The stop screen's pd_release decks and mismatch samples were not run apart from CI on the decks of commit 3a8e3ef, and no converter deck has been run at the crossed corners.
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints. At this stage that is the behavioural model and its SNDR and agreement rows, the common-centroid layout of `int1_core` with its extraction, the planted faults and the datasheet, and one of the project's own rows: CI's run time against its budget, which we take to be out of reach (run times above). Of the review findings, R10 (run time), R17's logic power, R19 (CI takes 104 to 158 minutes against 60) and R20 (the summing nodes below ground at the start of phi2, to be shown with the overload record) are open, and R18 is met only for decisions inside the clock source's corners: a decision on an input under about half a millivolt at slow_cold ends after them. The stop screen's pd_release decks and mismatch samples were not run apart from CI on the decks of commit 3a8e3ef, and no converter deck has been run at the crossed corners.
