@@ -235,7 +235,9 @@ what was tried.
        corners. The DC sweep's deck at slow_cold, +0.31 FS ended in a time
        reversal of the co-simulation. Its cause was a second clock edge,
        made by ngspice's repeating PWL source at 82.766708 us, not R18's
-       pattern, and the decks now build the clock from PULSE sources.
+       pattern, and the decks now build the clock from PULSE sources. On
+       them the clean-clone CI run of commit 55fdfe6 ran its 18 converter
+       decks with no stop, no error line and no latch flip.
      - The stop screen, before and after (stop screen document); CI and
        ``make sweep``.
    * - R19
@@ -257,7 +259,9 @@ what was tried.
        seconds, so the 18 decks that the locked rows need are three rounds
        of 8 cores, about 100 minutes. Three attempts over 20 us of that deck
        saved 7% (10 ns ceiling), 4% (corners every 0.35 ns) and 0% (KLU)
-       of the iterations, and none was kept. Taken to be out of reach.
+       of the iterations, and none was kept. Taken to be out of reach. The
+       clean-clone CI run of commit 55fdfe6 took 118 minutes beside other
+       runs.
      - The README's run-time table and the wall time of each clean-clone CI
        run.
    * - R20

@@ -45,7 +45,7 @@ Every figure below comes from the schematic (junction areas and estimated wire l
 | Routed logic setup and hold slack, slow and fast, 5% derate | >= 0 ns | 262 ns and 0.12 ns | | logic_flow |
 | Routed logic violations | 0 | 0 | | logic_flow |
 
-The logic rows are those of the clean-clone CI run of commit a1af7ec, and the logic and its flow have not changed since. The -0.7 FS conversion deck converts +0.7 FS first and switches the input while `ch_next` is high, so its figure is the worse of two codes from a converter already in use. The codes against the ideal 7718 and -7718 are 7716 (+0.7 FS) and 7716, -7718 (-0.7 FS) at tt, 7718 and 7718, -7718 at slow_cold, and 7716 and 7716, -7716 at fast_hot; 0 FS gives 0 at every corner. Every conversion, pd_release and mismatch run of that CI run completed, with no latch flip and no error in its log. The figures and codes are those of the clean-clone CI run of commit a4bf9c7 to the last digit shown.
+The logic rows are those of the clean-clone CI run of commit a1af7ec, and the logic and its flow have not changed since. The -0.7 FS conversion deck converts +0.7 FS first and switches the input while `ch_next` is high, so its figure is the worse of two codes from a converter already in use. The codes against the ideal 7718 and -7718 are 7716 (+0.7 FS) and 7716, -7718 (-0.7 FS) at tt, 7718 and 7718, -7718 at slow_cold, and 7716 and 7716, -7716 at fast_hot; 0 FS gives 0 at every corner. Every conversion, pd_release and mismatch run of both CI runs completed, with no latch flip and no error in its log. The figures and codes are those of the clean-clone CI run of commit 55fdfe6, whose decks build the clock from PULSE sources, and are the same as those of commit a4bf9c7 to the last digit shown.
 
 The loop and noise benches take vcmi and the slices' and ota2's bias from the bias block, and ota1_loop runs both chop states. The noise figure is the per-cycle variance across Cs1 in each phase's frozen configuration, weighted by the squared CoI weights of the four-slice and one-slice cycles. The slices' flicker noise is chopped to fs/2 and left out. What the choppers leave unchopped (cascodes and bias) is counted.
 
@@ -131,6 +131,7 @@ A converter deck's cost is its Newton iterations times the cost of evaluating ev
 | Run | Newton iterations | Time points | Analysis s (elapsed) | CPU s | Conditions |
 |---|---|---|---|---|---|
 | Conversion deck at tt, +0.7 FS, whole, alone | 306,712 | 93,478 | 1,911 | 1,876 | the deck of the clean-clone CI run of commit a30c988, run by hand beside one to six other one-thread runs on 8 cores, CPU seconds from time(1); its code and summary are those of that CI run |
+| The same deck on the PULSE clock, beside the others | 306,900 | 93,507 | 2,393 | not sampled | clean-clone CI run of commit 55fdfe6, eight conversion decks side by side on 8 cores with two runs by hand |
 | The same deck beside the others | 306,712 | 93,478 | 4,030 | 2,044 | clean-clone CI run of commit a30c988, eight conversion decks side by side with the DC sweep's last decks on 8 cores |
 | The same deck, decks of commit a4bf9c7 | 283,053 | 83,120 | 2,067 | not sampled | clean-clone CI run of that commit, eight conversion decks and the loop benches side by side |
 | First 12 us at +0.681 FS, decks of commit a4bf9c7, slow_cold / tt / fast_hot | 29,797 / 29,239 / 28,737 | 8,409 / 8,649 / 8,829 | | | runs by hand with the comparator's nodes saved, side by side with other runs |
@@ -143,6 +144,7 @@ A converter deck's cost is its Newton iterations times the cost of evaluating ev
 | First 20 us at tt, +0.681 FS, design of commit 6864294 | 38,484 | 9,197 | 325 | | three decks side by side with about ten other runs |
 | The same, design of commit 9025b3d | 50,359 | 14,650 | 478 | | as above |
 | The same, commit 9025b3d with a 20 ns ceiling | 44,857 | 11,942 | 446 | | as above |
+| Whole `bash .ci/run` in a clean clone, commit 55fdfe6 | | | | | 7,076 s (118 minutes) of wall time on 8 cores, beside two conversion decks by hand for its first 46 minutes and two to ten decks of the DC sweep for its last 46 |
 | Whole `bash .ci/run` in a clean clone, commit a30c988 | | | | | 9,466 s (158 minutes) of wall time on 8 cores, beside the DC sweep's last decks for all but its last 14 minutes; its 18 converter decks took 728 CPU minutes |
 | The project's CI run of commit b8f2e2d | | | | | 6,228 s (104 minutes) |
 | Whole `bash .ci/run` in a clean clone, commit 23d36a2 | | | | | 8,047 s (134 minutes) of wall time on 8 cores |
@@ -156,4 +158,4 @@ The stops that the repairs remove all had one start. ngspice evaluates the kit's
 
 ## Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. At this stage that is the behavioural model and its SNDR and agreement rows, the common-centroid layout of `int1_core` with its extraction, the planted faults and the datasheet, and one of the project's own rows: CI's run time against its budget, which we take to be out of reach (run times above). Of the review findings, R10 (run time), R17's logic power, R19 (CI takes 104 to 158 minutes against 60) and R20 (the summing nodes below ground at the start of phi2, to be shown with the overload record) are open, and R18 is met only for decisions inside the clock source's corners: a decision on an input under about half a millivolt at slow_cold ends after them. The stop screen's pd_release decks and mismatch samples were not run apart from CI on the decks of commit 3a8e3ef, and no converter deck has been run at the crossed corners.
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints. At this stage that is the behavioural model and its SNDR and agreement rows, the common-centroid layout of `int1_core` with its extraction, the planted faults and the datasheet, and one of the project's own rows: CI's run time against its budget, which we take to be out of reach (run times above). Of the review findings, R10 (run time), R17's logic power, R19 (CI takes 104 to 158 minutes against 60) and R20 (the summing nodes below ground at the start of phi2, to be shown with the overload record) are open, and R18 is met only for decisions inside the clock source's corners: a decision on an input under about half a millivolt at slow_cold ends after them. The stop screen's pd_release decks and mismatch samples have been run only within CI, whose clean-clone run of commit 55fdfe6 completed all of them, and no converter deck has been run at the crossed corners.
