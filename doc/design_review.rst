@@ -236,8 +236,9 @@ what was tried.
        reversal of the co-simulation. Its cause was a second clock edge,
        made by ngspice's repeating PWL source at 82.766708 us, not R18's
        pattern, and the decks now build the clock from PULSE sources. On
-       them the clean-clone CI run of commit 55fdfe6 ran its 18 converter
-       decks with no stop, no error line and no latch flip.
+       them the DC sweep's 14 decks and the clean-clone CI run of commit
+       55fdfe6, 18 converter decks, ran with no stop, no error line and no
+       latch flip.
      - The stop screen, before and after (stop screen document); CI and
        ``make sweep``.
    * - R19

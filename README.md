@@ -51,7 +51,7 @@ The loop and noise benches take vcmi and the slices' and ota2's bias from the bi
 
 The average currents at tt, 0 FS are 32.3 uA for the first integrator (48.2 uA with four slices on), 11.9 uA for the bias, second integrator and comparator, and 3.4 uA for the clock generator and drivers (conversion deck by hand on commit 9025b3d). The control logic runs as RTL in these decks, so its own supply current is not in the power figure.
 
-Known shortfalls of the swing: the first integrator's linear output range is about +-0.40 V differential at slow_cold against a design target of +-0.5 V, and the ideal loop needs +-0.18 V at 0.7 FS and +-0.25 V at 0.9 FS there. The second integrator stays linear to +-0.53 V at slow_cold, while the ideal loop's v2 reaches 0.61 V at 0.9 FS. In the DC input sweep of this design on the decks of commit 3a8e3ef (DC input sweep document), all 14 decks ran to their end with no stop and no latch flip, and every code is within 0.045% FS, from -0.9 to +0.9 FS at tt and slow_cold. One deck had no result: at slow_cold, +0.31 FS, ngspice's repeating PWL clock source took another source's value at one time point, 82.766708 us, and gave the clock pin a second rising edge, after which ngspice reported a time reversal of the logic's co-simulation (design failures document). The decks now build the clock from PULSE sources, and on them (commit 0530d08) that deck converts to 3418 against 3418 and the tt deck at +0.31 FS to 3416, with no error line and no latch flip. The other twelve decks of the sweep have not been rerun on the PULSE clock.
+Known shortfalls of the swing: the first integrator's linear output range is about +-0.40 V differential at slow_cold against a design target of +-0.5 V, and the ideal loop needs +-0.18 V at 0.7 FS and +-0.25 V at 0.9 FS there. The second integrator stays linear to +-0.53 V at slow_cold, while the ideal loop's v2 reaches 0.61 V at 0.9 FS. In the DC input sweep of this design on the decks of commit 0530d08 (DC input sweep document), all 14 decks ran to their end with no stop, no error line and no latch flip, and every code is within 0.045% FS, from -0.9 to +0.9 FS at tt and slow_cold. On the decks of commit 3a8e3ef the deck at slow_cold, +0.31 FS had no result: ngspice's repeating PWL clock source took another source's value at one time point, 82.766708 us, and gave the clock pin a second rising edge, after which ngspice reported a time reversal of the logic's co-simulation (design failures document). The decks of commit 0530d08 build the clock from PULSE sources, and that deck now converts to 3418 against 3418.
 
 Each block's shortest bench was also run at six crossings of process, supply, temperature and passives (`make crossed`, crossed corners document). Every row that those benches feed is met there, the comparator decides inside its window, and the clock phases keep their gaps.
 
@@ -67,7 +67,7 @@ The comparator decides after the falling clock. The summer samples u, v1 and v2 
 
 `pd` powers the bias, slices and comparator down at once and clears the logic asynchronously. Release is synchronous, and the control waits 16 cycles for the bias before cycle 0. The first valid code comes 168 to 169 clock cycles after `pd` falls.
 
-The usable input range is ±0.9 FS (±0.45 V). The ideal loop stays within 0.2% FS only up to 0.953 FS, and an overload above the usable range is cleared by the next reset. On transistors, the -0.9 FS decks at tt and slow_cold, which convert +0.9 FS first, give 9924 and -9918 at tt and 9920 and -9920 at slow_cold against ±9923, and the +0.9 FS decks give 9924 and 9920 (DC input sweep document, commit 3a8e3ef); the overload case is not run yet.
+The usable input range is ±0.9 FS (±0.45 V). The ideal loop stays within 0.2% FS only up to 0.953 FS, and an overload above the usable range is cleared by the next reset. On transistors, the -0.9 FS decks at tt and slow_cold, which convert +0.9 FS first, give 9918 and -9918 at tt and 9920 and -9920 at slow_cold against ±9923, and the +0.9 FS decks give 9918 and 9920 (DC input sweep document, commit 0530d08); the overload case is not run yet.
 
 ## Ports
 
@@ -154,7 +154,7 @@ Against the design of commit 6864294, the repairs cost 31% more Newton iteration
 
 We take the 60-minute budget to be out of reach for this design on this machine. The locked rows need 18 converter decks (nine DC inputs and corners, six mismatch samples, three pd_release), each of them at least one conversion of 168.5 clock cycles with the start-up. Alone, the tt +0.7 FS deck takes 306,712 Newton iterations and 1,876 CPU seconds (31 minutes, 6.1 ms an iteration for 491 PSP instances), and side by side in the clean-clone CI run of commit a30c988 it took 9% more. Eight cores then need three rounds of such decks, about 100 minutes, and even packed without a gap the 18 decks are 91 minutes. Sixty minutes is less than two such rounds, so it needs about 40% less cost a code. Three attempts on the first 20 us of that deck were measured side by side (rows above) and none was kept: a 10 ns ceiling saved 7% of the iterations but doubles the step that R18's start-up guard allows, a corner every 0.35 ns in the comparator's decision saved 4% but lengthens the steps that hold the StrongARM's regeneration, and KLU against Sparse left the iterations unchanged and the time within 3%. The cost is the PSP instances times the Newton iterations, and the repairs that removed the stops added to both (31% more iterations and 18% more instances than the design of commit 6864294).
 
-The stops that the repairs remove all had one start. ngspice evaluates the kit's OSDI models (PSP 103, R3) at the last Newton iterate, with no prediction from the accepted points and no limiting, so one step whose iterations run away leaves a NaN solution from which every shorter retry starts, and the run stops with 'timestep too small'. Such a step is one in which a slowly moving node has let the step grow and a fast event that it starts falls inside it: an RC delay unit crossing its inverter's threshold, the supply ramp's end while the bias settles, or a strobe ramp that starts the StrongARM's regeneration. The converter decks now set a 5 ns step ceiling, the strobe is a chain of unloaded gates off the clock edge, the StrongARM regenerates with a time constant of 130 to 270 ps over the corners, the clock reaches its pin from 50 Ohm with 0.1 ns edges, and the clock source holds a corner every 0.25 ns from 0.35 to 5.1 ns after each falling edge. Each corner is a breakpoint, so the steps stay under 0.13 ns while the StrongARM's outputs rise together and regenerate. Without the corners, every decision took a step of 1.2 to 1.4 local regeneration time constants (median over the cycles of 12 us runs at each corner, runs by hand), because the latch nodes' charge is below ngspice's charge tolerance and the truncation error check lets the step double through the common-mode rise; with them the median is 0.5 to 0.75, for 6 to 15% more Newton iterations. 0.1 pF stays on the clock generator's nodes that an RC unit's delayed edge switches and on the comparator's SR latch, with the reason beside each. The stop screen stopped in 3 of 34 runs on the design of commit 6864294 and in none of 34 on this design (decks with 0.5 ns clock edges); on the decks of commit 3a8e3ef its 24 decks of 40 us all completed (stop screen document). On those decks the DC sweep ran all 14 decks to their end, and the clean-clone CI run of commit a30c988 ran its 18 converter decks with no stop, no error and no latch flip. The sweep's deck at slow_cold, +0.31 FS ran to its end but printed a time reversal of the logic's co-simulation at 82.767 us. Its cause was not this pattern but a wrong value of the repeating PWL clock source at one time point, which gave the clock pin a second rising edge; the decks now build the clock from PULSE sources (design failures document). The decks that stopped on the way here had taken about twice the Newton iterations per accepted time point of every deck that completed (7.0 and 7.3 against 3.3 to 3.6), and where those iterations went was not traced. The design failures document has the figures, under its passes on the converter.
+The stops that the repairs remove all had one start. ngspice evaluates the kit's OSDI models (PSP 103, R3) at the last Newton iterate, with no prediction from the accepted points and no limiting, so one step whose iterations run away leaves a NaN solution from which every shorter retry starts, and the run stops with 'timestep too small'. Such a step is one in which a slowly moving node has let the step grow and a fast event that it starts falls inside it: an RC delay unit crossing its inverter's threshold, the supply ramp's end while the bias settles, or a strobe ramp that starts the StrongARM's regeneration. The converter decks now set a 5 ns step ceiling, the strobe is a chain of unloaded gates off the clock edge, the StrongARM regenerates with a time constant of 130 to 270 ps over the corners, the clock reaches its pin from 50 Ohm with 0.1 ns edges, and the clock source holds a corner every 0.25 ns from 0.35 to 5.1 ns after each falling edge. Each corner is a breakpoint, so the steps stay under 0.13 ns while the StrongARM's outputs rise together and regenerate. Without the corners, every decision took a step of 1.2 to 1.4 local regeneration time constants (median over the cycles of 12 us runs at each corner, runs by hand), because the latch nodes' charge is below ngspice's charge tolerance and the truncation error check lets the step double through the common-mode rise; with them the median is 0.5 to 0.75, for 6 to 15% more Newton iterations. 0.1 pF stays on the clock generator's nodes that an RC unit's delayed edge switches and on the comparator's SR latch, with the reason beside each. The stop screen stopped in 3 of 34 runs on the design of commit 6864294 and in none of 34 on this design (decks with 0.5 ns clock edges); on the decks of commit 3a8e3ef its 24 decks of 40 us all completed (stop screen document). On those decks the DC sweep ran all 14 decks to their end, and the clean-clone CI run of commit a30c988 ran its 18 converter decks with no stop, no error and no latch flip; on the PULSE clock of commit 0530d08 so did the DC sweep's 14 decks and the CI run of commit 55fdfe6. The sweep's deck at slow_cold, +0.31 FS ran to its end but printed a time reversal of the logic's co-simulation at 82.767 us. Its cause was not this pattern but a wrong value of the repeating PWL clock source at one time point, which gave the clock pin a second rising edge; the decks now build the clock from PULSE sources (design failures document). The decks that stopped on the way here had taken about twice the Newton iterations per accepted time point of every deck that completed (7.0 and 7.3 against 3.3 to 3.6), and where those iterations went was not traced. The design failures document has the figures, under its passes on the converter.
 
 ## Open items
 
