@@ -47,11 +47,12 @@ cpad_inn vinn 0 1.5p
 * under a millivolt). Without them the steps grew to 0.23 ns at fast_hot and
 * 0.39 ns at slow_cold there, one to one and a half regeneration time constants,
 * and a step of that size ended a run at slow_cold (design failures document).
-* The waveform is built from PULSE sources in series, the corners from four each
-* of five zero-volt ones. A repeating PWL source is not used: at a period boundary
-* whose remainder rounds above the period (82.766708 us at this period), ngspice
-* 45 gives it the value of the source loaded before it, which put a second rising
-* edge on the clock pin at slow_cold (design failures document).
+* The waveform is built from PULSE sources in series, the corners from five
+* zero-volt ones with four corners each. A repeating PWL source is not used: at
+* a period boundary whose remainder rounds above the period (82.766708 us at
+* this period), ngspice 45 gives it the value of the source loaded before it,
+* which put a second rising edge on the clock pin at slow_cold (design failures
+* document).
 vclk clk_a 0 pulse(0 {vdd} 100n 0.1n 0.1n {period/2 - 0.1n} {period})
 vcorner1 clk_b clk_a pulse(0 0 {100n + period/2 + 0.35n} 0.25n 0.25n 0.25n {period})
 vcorner2 clk_c clk_b pulse(0 0 {100n + period/2 + 1.35n} 0.25n 0.25n 0.25n {period})
