@@ -2,8 +2,9 @@ PYTHON ?= python3
 CONFIG := signoff/eupslice.toml
 VVP := build/rtl/eupslice_ctrl.vvp
 RTL := rtl/eupslice_ctrl.sv rtl/eupslice_ctrl_cosim.sv
+REQUIREMENTS := build/requirements.stamp
 
-.PHONY: all rtl gmid ideal sim sweep screen crossed check signoff clean
+.PHONY: all rtl gmid ideal sim sweep screen channel crossed check signoff clean
 
 all: rtl gmid
 
@@ -13,6 +14,11 @@ $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s eupslice_ctrl_cosim $(RTL)
 
+$(REQUIREMENTS): requirements.txt
+	mkdir -p $(dir $@)
+	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 gmid:
 	$(PYTHON) scripts/gmid.py --out build/gmid
 
@@ -20,7 +26,7 @@ ideal:
 	$(PYTHON) model/ideal_loop.py
 
 # one conversion at typical, printing the code and its error
-sim: rtl
+sim: rtl $(REQUIREMENTS)
 	signoff sim $(CONFIG) conversion --corner tt --at vin_fs=0.7 --samples 0
 
 # DC inputs across the usable range at tt and slow_cold, outside CI; the
@@ -31,20 +37,23 @@ sweep: rtl
 	-signoff sim $(CONFIG) conversion --corner tt,slow_cold --at vin_fs=$(SWEEP) --samples 0 --out build/sweep
 	$(PYTHON) scripts/sweep_table.py --commit $(SWEEP_COMMIT) build/sweep/spec/conversion > doc/dc_sweep.rst
 
-# Stop screen, outside CI: 40 us of conversion at eight DC inputs at every
-# corner, then pd_release and the mismatch samples whole. Which runs completed
-# and where the others stopped goes to the stop screen document under the
-# commit's name.
+# Stop screen, outside CI: 40 us of conversion (supply ramp, power-down
+# release and the start of the conversion) at eight DC inputs at every corner,
+# then the mismatch samples whole. Which runs completed and where the others
+# stopped goes to the stop screen document under the commit's name.
 SCREEN_INPUTS := 0.043,0.117,0.238,0.356,0.479,0.562,0.681,0.857
 SCREEN_LABEL ?= Screen
 SCREEN_COMMIT := $(shell git rev-parse --short HEAD)
 screen: rtl
 	rm -rf build/screen
 	-signoff sim $(CONFIG) conversion -j 8 --corner tt,slow_cold,fast_hot --at vin_fs=$(SCREEN_INPUTS) --at t_cut=40u --samples 0 --out build/screen/cut > build/screen_cut.log 2>&1
-	-signoff sim $(CONFIG) pd_release -j 3 --corner tt,slow_cold,fast_hot --out build/screen/pd > build/screen_pd.log 2>&1 & \
-	signoff sim $(CONFIG) conversion -j 5 --corner tt --at vin_fs=0 --samples 6 --out build/screen/mismatch > build/screen_mismatch.log 2>&1; \
-	wait
+	-signoff sim $(CONFIG) conversion -j 6 --corner tt --at vin_fs=0 --samples 6 --out build/screen/mismatch > build/screen_mismatch.log 2>&1
 	$(PYTHON) scripts/stop_screen.py build/screen --commit $(SCREEN_COMMIT) --label "$(SCREEN_LABEL)" --doc doc/stop_screen.rst
+
+# Two codes with the input switched between them while ch_next is high,
+# outside CI
+channel: rtl
+	signoff sim benches/design.toml channel_switch --corner tt,slow_cold --samples 0 --out build/channel
 
 # Each block's shortest bench at the crossings of process, supply,
 # temperature and passives, outside CI; the results are recorded in the
@@ -53,7 +62,7 @@ CROSSED := fast_hot_low,slow_cold_high,slow_fast_passives,fast_slow_passives,slo
 crossed: rtl
 	-signoff sim benches/design.toml ota1_loop ota2_loop noise supply_ramp comparator_decide clockgen_phases -j 8 --corner $(CROSSED) --out build/crossed/blocks
 
-check: rtl
+check: rtl $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) model/ideal_loop.py > /dev/null
 

@@ -19,7 +19,11 @@ vclk clk_src 0 pulse(0 {vdd} 100n 0.1n 0.1n {period / 2 - 0.1n} {period})
 rclk clk_src clk 50
 cpin clk 0 1p
 
-xdut clk phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b clkc vdd_dig 0 clockgen
+* PHASE ENABLE
+* High, as the logic holds it from cycle 0 on
+ven en 0 {vdd}
+
+xdut clk en phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b clkc vdd_dig 0 clockgen
 
 * LOADS
 * Switch gates of both integrators and the summer on each phase, and the comparator's clock input.

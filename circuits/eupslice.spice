@@ -1,10 +1,10 @@
-.subckt eupslice vinp vinn vrefp vrefn vcm clk pd ctl_rst ctl_chop ctl_sl_en d ibtest vdd_int1 vdd_ana vdd_dig vss
+.subckt eupslice vinp vinn vrefp vrefn vcm clk pd ctl_rst ctl_chop ctl_sl_en ctl_phase_en d ibtest vdd_int1 vdd_ana vdd_dig vss
 
 * BIAS
 xbias pd pd_b ib1 ib2 ibtest vcmi vdd_ana vss bias
 
 * CLOCK PHASES
-xclk clk phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b clkc vdd_dig vss clockgen
+xclk clk phase_en phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b clkc vdd_dig vss clockgen
 
 * LOOP
 xint1 vinp vinn vrefp vrefn vcm vcmi ib1 v1p v1n phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b
@@ -22,6 +22,7 @@ xbchop chop ctl_chop vdd_dig vss sg13g2_buf_4
 xichop chop_b chop vdd_dig vss sg13g2_inv_4
 xben sl_en ctl_sl_en vdd_dig vss sg13g2_buf_2
 xien sl_en_b sl_en vdd_dig vss sg13g2_inv_2
+xbpe phase_en ctl_phase_en vdd_dig vss sg13g2_buf_1
 xbpd pd_int pd vdd_dig vss sg13g2_buf_2
 xipd pd_b pd_int vdd_dig vss sg13g2_inv_2
 xbd d d_int vdd_dig vss sg13g2_buf_1
@@ -45,6 +46,7 @@ cw_chop chop vss 40f
 cw_chop_b chop_b vss 40f
 cw_sl_en sl_en vss 30f
 cw_sl_en_b sl_en_b vss 30f
+cw_phase_en phase_en vss 5f
 cw_pd pd_int vss 20f
 cw_pd_b pd_b vss 20f
 cw_d d_int vss 10f

@@ -2,18 +2,18 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was designed, with its cause
-and the fix now in the design. The second pass on the converter's run time and
-stalls comes last. Its figures are from the schematic, from conversion decks
-that ``signoff sim`` wrote and ngspice ran outside the sign-off, with the
-changes named in each entry.
+and the fix now in the design. The passes on the converter's run time and stops
+come last. Their figures are from the schematic, from conversion decks that
+``signoff sim`` wrote and ngspice ran outside the sign-off, changed as each
+entry says.
 
 First integrator
 ----------------
 
 Gain stuck at 47 dB
-  The kit NMOS has an early voltage near 2 V even at L = 2 um, so plain
-  folding sinks held the slice gain below 50 dB. The sinks are now cascoded,
-  which gives 61 to 65 dB.
+  The kit NMOS has an early voltage near 2 V even at L = 2 um, so plain folding
+  sinks held the slice gain below 50 dB. The sinks are now cascoded, which
+  gives 61 to 65 dB.
 
 One-slice gain of 53.6 dB at 85 C
   The three off slices' cascodes conducted at near-zero Vds and loaded the
@@ -82,129 +82,113 @@ Bias outputs 25 to 30% high
 
 Clock generator too slow to simulate
   A line of 23 delay cells set every phase edge and met every gap, but it cost
-  about 6.6 s of CPU per microsecond of transient, more than the whole budget of
-  a conversion deck.
+  about 6.6 s of CPU per microsecond of transient, more than the whole budget
+  of a conversion deck.
 
 Transient stalls at a slow clock edge
-  The first replacement used one RC delay of about 11 ns with a single slow
-  edge into an inverter. Conversion decks then stopped with 'timestep too
-  small' at that inverter's threshold crossing, at a different cycle in each
-  run. The delays are now six RC-loaded inverting units of about 2 ns each,
-  whose edges are ten times steeper.
+  The first replacement, one RC delay of about 11 ns with a single slow edge
+  into an inverter, made conversion decks stop with 'timestep too small' at
+  that inverter's threshold crossing, at a different cycle in each run. The
+  delays are now six RC-loaded inverting units of about 2 ns each, whose edges
+  are ten times steeper.
 
 Converter benches
 -----------------
 
 Operating point of the whole converter
-  With the supplies at their final value the operating point failed to
-  converge and the transient never started. The converter benches now ramp
-  every supply and reference from zero in 1 us, as on the board.
+  With the supplies at their final value the operating point failed to converge
+  and the transient never started. The converter benches now ramp every supply
+  and reference from zero in 1 us, as on the board.
 
 Co-simulated logic stepped back in time
   Icarus cannot step back when ngspice rejects a time step, and the run stopped
   with a time-reversal error at the first clock edge. The d_cosim instance is
-  now declared irreversible, so the logic is only advanced on accepted time
+  now declared irreversible, so the logic only advances on accepted time
   points.
 
 Conversion deck CPU time and transient stalls
-  At gear, reltol 1e-4 and a 5 ns ceiling, with the delay-line clock
-  generator, a conversion took 27 CPU minutes. ngspice lowers trtol from 7 to
-  1 for the whole circuit once an XSPICE device is present, which nearly
-  triples the time points. The decks now set it back with xtrtol and run gear
-  at reltol 1e-3 with a 20 ns ceiling, about 18 CPU minutes a conversion.
-  Looser settings stalled with 'timestep too small' in most runs
-  (trapezoidal, xtrtol 12 or 30), and so did six of ten runs once pin
-  capacitance and rshunt were added. The current setting stalls in one run of
-  fourteen so far (mismatch sample 1, at the input node, which stays on the
-  pending list). Going back to reltol 1e-4 with trtol 1 took over 37 CPU
-  minutes a deck on eight busy cores, too long for CI.
+  With the delay-line clock generator at gear, reltol 1e-4 and a 5 ns ceiling,
+  a conversion took 27 CPU minutes, because ngspice drops trtol from 7 to 1
+  once an XSPICE device is present and nearly triples the time points. The
+  decks set it back with xtrtol and run gear at reltol 1e-3 with a 20 ns
+  ceiling, about 18 CPU minutes a conversion, and stall in one run of fourteen
+  (mismatch sample 1, still on the pending list). Looser settings stalled in
+  most runs, and reltol 1e-4 with trtol 1 took over 37 CPU minutes a deck.
 
 Second pass on the converter
 ----------------------------
 
 One failed step ends the run
-  Every 'timestep too small' seen in this pass has one signature. The step is
-  cut by eight down to the minimum, and the last retry is reported at
-  2.5e-20 s, with no cause or with a node (vinp) that has no event of its
-  own at that instant. A deck that stopped 0.3 ns into a rising clock edge at
-  10.1003 us stopped at the same instant, after the same 852 event backups,
-  with itl4 raised from 10 to 100; itl4 turned out to have no effect in
-  these decks at all (third pass, below), so that run showed nothing about
-  an iteration limit. The same deck ran on when a bench source forced a
-  breakpoint every 50 ps from that instant. In that deck one step that is
-  too long fails, and no shorter retry from there converges. Stops came
-  0.3 ns into clock edges and also 10 to 16 ns before one, in 12 of 23
-  conversion and pd_release runs of the variants below, and in a deck
-  without the logic co-simulation. There is no fix in the design yet.
+  Every 'timestep too small' of this pass cuts the step by eight to the minimum
+  and reports the last retry at 2.5e-20 s, with no cause or a node (vinp) with
+  no event then. One step too long fails, and no shorter retry converges. A
+  deck that stopped at 10.1003 us, 0.3 ns into a rising clock, stopped there
+  again with itl4 raised from 10 to 100 (no effect, third pass) and ran on with
+  a breakpoint every 50 ps. Stops came 0.3 ns into clock edges or 10 to 16 ns
+  before one in 12 of 23 runs of the variants below, also without the
+  co-simulation. Fix: none.
 
 Tighter tolerance
-  gear at reltol 1e-4 took 75,602 Newton iterations for the first 20 us of
-  the self-timed variant's conversion deck at tt, +0.7 FS, against 36,319 at
-  reltol 1e-3. A whole CI run would take about twice as long, over the two
-  hours that CI is given.
+  gear at reltol 1e-4 took 75,602 Newton iterations for the first 20 us of the
+  self-timed variant's conversion deck at tt, +0.7 FS, against 36,319 at reltol
+  1e-3. A whole CI run would take about twice as long, over the two hours that
+  CI is given.
 
 Co-simulation delay of 10 ps
-  d_cosim cuts the time step back to a third of its output delay after an
-  input change whenever the step that holds the change is longer than the
-  delay. With 10 ps nearly every logic change forced such a cut. Three
-  conversion decks of the self-timed variant below that stopped with 10 ps
-  (tt at +0.7 FS at 100.1 us, and two more) completed with 1 ns, and two
-  others still stopped. With the first cut's clock generator, 1 ns made the
-  tt, 0 FS deck stop at 3.1 us, a deck that completes with 10 ps, so the
-  decks keep 10 ps.
+  d_cosim cuts the time step back to a third of its output delay after an input
+  change whenever the step that holds the change is longer than the delay, and
+  with 10 ps nearly every logic change forced such a cut. With 1 ns three decks
+  of the self-timed variant that stopped with 10 ps (tt, +0.7 FS at 100.1 us,
+  and two more) completed and two still stopped, but the first cut's tt, 0 FS
+  deck, which completes with 10 ps, stopped at 3.1 us. The decks keep 10 ps.
 
 Self-timed clock phases
-  A clock generator in which phi2 waits for the comparator's ready signal
-  and each edge waits for the phase it must follow turned the 15 edge
-  clusters of a cycle into one burst a clock edge. It gave 214 accepted time
-  points a cycle against 206, because every gate of the chain still takes its
-  own steps of about 25 ps. With the pin models and off-slice pulls below
-  in the same decks, the Newton iterations of the first 20 us fell from
-  41,012 to about 34,000. The generator was not kept, because its codes were
-  wrong (next two entries).
+  A generator in which phi2 waits for the comparator's ready signal and each
+  edge for the phase before it made one burst a clock edge of a cycle's 15 edge
+  clusters, but still took 214 accepted points a cycle against 206, because
+  each gate takes its own steps of about 25 ps. With the pin models and
+  off-slice pulls below, the first 20 us fell from 41,012 to about 34,000
+  iterations. Not kept, because its codes were wrong (next two entries).
 
 Chop at the start of phi1
-  With the logic clocked by the rise of phi1e, chop flipped while int2 and
-  the summer loaded v1 and the first OTA's input error was 13 to 40 mV. The
-  chopper then swaps unequal gate charges between the summing nodes, and v1
-  lost about 5% of its value at every rising clock. Codes at +0.7 FS were
-  7750 and 7752 at tt against 7718. With chop held low in the same deck, v1
-  kept its value within 0.5 mV across those edges. Fix: none in the design
-  yet. chop must change while the first OTA is settled.
+  With the logic clocked by the rise of phi1e, chop flipped while int2 and the
+  summer loaded v1 and the first OTA's input error was 13 to 40 mV. The chopper
+  swapped unequal gate charges between the summing nodes, v1 lost about 5% at
+  every rising clock, and +0.7 FS gave 7750 and 7752 at tt against 7718. With
+  chop held low v1 held within 0.5 mV. Fix: none in the design yet. chop must
+  change while the first OTA is settled.
 
 Delay cell in the phase path
-  A delay cell between each early phase and its late phase (0.63 ns of lead
-  at tt instead of 0.19 ns) did not mend the codes: 7044 at tt and 7784 at
-  fast_hot, +0.7 FS, with chop still flipping at the start of phi1. The
-  cause of the larger error at tt was not traced.
+  A delay cell between each early phase and its late phase (0.63 ns of lead at
+  tt instead of 0.19 ns) did not mend the codes: 7044 at tt and 7784 at
+  fast_hot, +0.7 FS, with chop still flipping at the start of phi1. The cause
+  of the larger error at tt was not traced.
 
 Off-slice pulls
-  Static choppers for slices 1 to 3 and pulls of their tail and cascode
-  sources to the rails put the off cascodes at zero gate drive with the full
-  output voltage across them. Their leakage took the one-slice gain to
-  58.3 dB at tt, 85 C, against 61.7 dB (ota1_loop). Pulling the cascode
-  sources to vbn and vbcn instead gave 61.7 dB at tt and 61.1 dB at
-  fast_hot, 85 C. Not in the design yet, because its conversion runs did
-  not complete.
+  Static choppers for slices 1 to 3 and pulls of their tail and cascode sources
+  to the rails left the off cascodes at zero gate drive with the full output
+  across them, and their leakage took the one-slice gain to 58.3 dB at tt,
+  85 C, against 61.7 dB (ota1_loop). Cascode sources at vbn and vbcn gave
+  61.7 dB at tt and 61.1 dB at fast_hot, 85 C. Not in the design yet, because
+  its conversion runs did not complete.
 
 Reference behind 50 Ohm
-  5 pF of on-chip reference decoupling behind the bench's 50 Ohm source
-  recovers from each DAC charge with a 250 ns time constant, and gave code
-  7908 at tt, +0.7 FS. With the reference as a 1 Ohm buffer and 100 nF on
-  the board behind a package of 0.3 Ohm and 1.5 nH and a 1 pF pad, the first
-  cut's clock generator gave 7716 at tt, 7738 at fast_hot at +0.7 FS, and 74
-  at slow_cold, 0 FS. That last miss was not traced, and the pin models are
-  not in the decks yet.
+  5 pF of on-chip decoupling behind the bench's 50 Ohm source recovers from
+  each DAC charge with a 250 ns time constant, and gave 7908 at tt, +0.7 FS. A
+  1 Ohm buffer with 100 nF on the board, 0.3 Ohm and 1.5 nH of package and a
+  1 pF pad gave, with the first cut's clock generator, 7716 at tt and 7738 at
+  fast_hot at +0.7 FS, and 74 at slow_cold, 0 FS. That last miss was not
+  traced, and the pin models are not in the decks yet.
 
 Third pass on the converter
 ---------------------------
 
-Profiles in this pass are ngspice runs by hand of decks that `signoff sim`
-wrote, on the schematic, counting Newton iterations (ngspice's rusage),
-since the CPU seconds of one deck moved by 40% with the machine's load. The
+Profiles in this pass are ngspice runs by hand of decks that ``signoff sim``
+wrote, on the schematic, counted in Newton iterations (ngspice's rusage)
+because one deck's CPU seconds moved by 40% with the machine's load. The
 "replayed" decks drive ctl_rst, ctl_chop and ctl_sl_en from PWL sources with
-the logic's edges instead of the co-simulated logic, and start the
-conversion at cycle 4.
+the logic's edges instead of the co-simulated logic, and start converting at
+cycle 4.
 
 The iteration limit is not in effect
   itl4 at 5, 20 and 50 gave the same 41,009 Newton iterations, 8,226 time
@@ -212,254 +196,188 @@ The iteration limit is not in effect
   conversion deck at tt. No Newton attempt in these decks ends on itl4.
 
 The solution turns to NaN
-  The compressed clock generator below stopped at tt, +0.7 FS, at 42.1003
-  us, 0.3 ns into a rising clock edge. Rerun with ngspice's debug output,
-  every retry of that step reported node vinp as NaN. vinp is the first node
-  that the convergence test checks, and the whole solution is NaN: one step
-  leaves a NaN iterate, and each shorter retry starts from it, because
-  ngspice evaluates OSDI devices (the kit's PSP 103 and R3 models) at the
-  last iterate, without the prediction and limiting of its built-in models,
-  and PSP 103 has no limiting of its own. Since a runaway solution names
-  vinp first, the "trouble with node vinp" of the mismatch run need not
-  point at the input pins. One kit NMOS and an rppd resistor stayed finite
-  at DC with 1e4 V of either sign and 1e5 V positive on drain, gate or bulk,
-  so the NaN comes from a Newton step that runs away further than that, not
-  from one bias point. Fix: none yet; the step that runs away has not been
-  located.
+  The compressed generator below stopped at tt, +0.7 FS, at 42.1003 us, 0.3 ns
+  into a rising clock, with every retry reporting vinp, the first node checked,
+  as NaN. The whole solution is NaN and every shorter retry starts from it,
+  because ngspice evaluates the kit's OSDI devices (PSP 103, R3) at the last
+  iterate with no limiting. A kit NMOS and an rppd stayed finite at DC at 1e4 V
+  of either sign and 1e5 V positive, so a Newton step runs away further than
+  that. A "trouble with node vinp" need not point at the inputs. Fix: none yet,
+  because that step has not been located.
 
 Where the iterations go
-  One conversion cycle at tt (cycle 20, +0.7 FS, replayed deck, iterations
-  logged at every accepted point) took 1,338 Newton iterations: 483 in the
-  12 ns after the rising clock, 711 in the 15 ns after the falling clock,
-  and 144 in the rest of the cycle. At the edges an attempt takes 4 to 7
-  iterations against 2 to 3 in quiet stretches, and by estimate about 45% of
-  all iterations go to attempts that are rejected. With slices 1 to 3 off
-  from cycle 6 the same 20 us took 39,082 iterations against 38,815 with all
-  four on, so the one-slice half costs no more.
+  Cycle 20 at tt, +0.7 FS (replayed deck) took 1,338 Newton iterations: 483 in
+  the 12 ns after the rising clock, 711 in the 15 ns after the falling clock
+  and 144 in the rest. Attempts take 4 to 7 iterations at the edges against 2
+  to 3 in quiet stretches, and about 45% of all iterations go to rejected
+  attempts (estimate). With slices 1 to 3 off from cycle 6 the first 20 us took
+  39,082 iterations against 38,815, so the one-slice half costs no more.
 
 The co-simulation costs little
-  Run side by side, the same 20 us took 95 s with Icarus, 93 s with the
-  logic compiled by Verilator (vlnggen) and 91 s with the control lines
-  replayed and no logic at all. An earlier pair of runs at different load
-  showed 131 s against 100 s. The decks keep Icarus.
+  Run side by side, the same 20 us took 95 s with Icarus, 93 s with the logic
+  compiled by Verilator (vlnggen) and 91 s with the control lines replayed and
+  no logic at all. The decks keep Icarus.
 
 Ideal clock phases
-  With the clock generator replaced by ideal pulse sources at the same edge
-  times, the first 20 us of the replayed deck took 27,559 iterations against
-  38,815, 29% fewer. With the ideal edges moved next to the clock edges
-  (phi2 falling 0.75 ns and phi1 rising 1.25 ns after the rising clock
-  crosses mid-supply, the strobe 1 ns and phi2 3.5 ns after the falling
-  clock) and chop moved to the falling clock, 21,207; with phi2 falling 4.1
-  ns after the rising clock, phi1 rising 0.4 ns later and chop unchanged,
-  22,345. Ideal sources put a breakpoint at each edge, which on-chip edges
-  do not have, so these are bounds, not designs.
+  Ideal pulse sources at the generator's edge times cut the first 20 us of the
+  replayed deck from 38,815 iterations to 27,559 (-29%), and to 21,207 with the
+  edges next to the clock edges (phi2 falling 0.75 ns and phi1 rising 1.25 ns
+  after the rising clock, the strobe 1 ns and phi2 3.5 ns after the falling
+  one) and chop on the falling clock. Ideal sources put a breakpoint at each
+  edge, so these are bounds, not designs.
 
 Compressed clock generator
-  A generator whose phase families wait for each other's driven lines
-  through a delay gate, with one delay of two RC units for the comparator
-  before phi2 and for the first OTA to settle a chop edge before phi2 opens
-  (phi2 moves about 5 ns after each clock edge at tt), and the strobe after
-  phi1 falls. clockgen_phases gave gaps of 0.39 to 0.78 ns, early-phase
-  leads of 0.39 to 0.66 ns and 2.9 to 5.8 ns from strobe to phi2 over the
-  three corners. The first 20 us at tt took 39,342 iterations against 41,009
-  and 190 time points a cycle against 206, because each of its four edge
-  bursts still costs 230 to 320 iterations. Its conversions gave the ideal
-  code at slow_cold and fast_hot at 0 and +-0.7 FS (-7720 at fast_hot, -0.7
-  FS) and at tt at 0 FS, but the tt, +0.7 FS run, which is also the first
-  code of the -0.7 FS deck, stopped at 42.1003 us (above). Not kept, because
-  dc_code_typical would be lost with it.
+  Phase families that wait for each other's driven lines through a delay gate,
+  one two-unit RC delay before phi2 (about 5 ns after each clock edge at tt)
+  and the strobe after phi1 falls gave 39,342 iterations for the first 20 us at
+  tt against 41,009, because each of the four edge bursts still costs 230 to
+  320. The codes were ideal at slow_cold and fast_hot (-7720 at fast_hot,
+  -0.7 FS) and at tt, 0 FS, but tt, +0.7 FS stopped at 42.1003 us. Not kept,
+  because dc_code_typical would be lost.
 
 Where the stops fall
-  Saving every node up to a stop leaves the run unchanged, so the state
-  before a stop can be read. The first cut's sweep run at slow_cold, -0.47
-  FS stopped at 1.7834 us, 350.0 ns into the cycle: the RC node of the sixth
-  delay unit was crossing its inverter's threshold (s2 at 0.66 V of 1.08 V)
-  while the steps were 0.45 to 0.84 ns long, so the next step had to hold
-  the rest of s2's fall and the whole rise of phi2 (phase drivers, switches,
-  DAC drive, the comparator's reset). Six of the seven stops of the first
-  cut seen in this pass's CI run and sweep fall 344 to 351 ns into the
-  cycle, at that edge. The seventh (tt, -0.13 FS, 3.1013 us, 334.7 ns) fell
-  while the StrongARM regenerated (its outputs at 0.70 and 0.47 V, set_b
-  switching) with steps of 16 to 86 ps. The stops of the two clock-generator
-  variants fell 0.3 ns into a rising clock edge, where the step after the
-  first breakpoint of the clock's 1 ns ramp holds the switching of the input
-  buffer. In all but the StrongARM case a fast chain of edges starts from a
-  slow ramp inside one long step. Fix: none yet.
+  Saving every node leaves a run unchanged, so the state before a stop can be
+  read. Six of the first cut's seven stops fall 344 to 351 ns into the cycle,
+  where the sixth delay unit's RC node crosses its threshold in steps of 0.45
+  to 0.84 ns (slow_cold, -0.47 FS, 1.7834 us) and the next step must hold the
+  rest of that edge and the rise of phi2. The seventh (tt, -0.13 FS, 3.1013 us)
+  fell in the StrongARM's regeneration. The generator variants stopped 0.3 ns
+  into a rising clock, where one step holds the input buffer's switching.
+  Outside the StrongARM, a fast chain of edges starts from a slow ramp inside
+  one long step. Fix: none yet.
 
 Reset and DAC drive a delay gate after phi2
-  To split the burst at the rise of phi2, a delay gate (dlygate4sd3, about
-  0.4 ns) was put between phi2 and both the comparator's armed latch and the
-  DAC drive. In the decks of a whole CI run, stopped after 10 minutes, six
-  independent runs had already stopped within their first 43 us: at the rise
-  of phi2 (341 to 344 ns into the cycle) in four, 6.25 ns after the rising
-  clock at slow_cold, and at the falling clock. The first cut stops three
-  times in a whole CI run. Not kept. The likely cause is the delay gate's
-  slow inner stage, one more fast edge started from a slow ramp.
+  A delay gate (dlygate4sd3, about 0.4 ns) from phi2 to the armed latch and the
+  DAC drive, to split the burst at the rise of phi2, stopped six decks of a CI
+  run within 43 us (four at the rise of phi2), where the first cut stops three
+  times in a whole CI run. Not kept. The likely cause is the gate's slow inner
+  stage, one more fast edge from a slow ramp.
 
 Fourth pass on the converter
 ----------------------------
 
 Stops in this pass were counted with a screen: the conversion deck that
-`signoff sim` writes at tt, with the corner lines of slow_cold (and of
-fast_hot where named), cut to 40 us (about 42 converting cycles after the
-start-up), with one block swapped, at seven positive DC inputs a corner. A
-negative input converts +\|vin\| first, so positive inputs cover the first
-40 us of both. ngspice ran the decks by hand, eight side by side, on the
-schematic. A stop is deterministic for a given deck, so the screen's count
-is a rate over inputs, not a repeat.
+``signoff sim`` writes at tt, with the corner lines of slow_cold (and of
+fast_hot where named), cut to 40 us, with one block swapped, at seven positive
+DC inputs a corner and run by hand on the schematic. A negative input converts
++\|vin\| first, so positive inputs cover both. A stop is deterministic for a
+given deck, so the screen's count is a rate over inputs, not a repeat.
 
 The first cut stops at one edge in a few hundred
-  The first cut's screen (inputs 0.9, 0.47, 0.13, 0.07, 0.31, 0.66 and 0.21
-  FS at tt and slow_cold) stopped in 4 of 14 decks within 40 us: at the
-  rise of phi2 (slow_cold 0.47 at 1.78 us, 0.13 at 17.78 us) and just after
-  the strobe (tt 0.13 at 3.10 us, 334.7 ns into the cycle; slow_cold 0.21
-  at 37.77 us). The three stops of a CI run are the few of its decks that
-  happen to meet one; a conversion deck meets about one in a few hundred
-  cycles.
+  The first cut's screen (0.9, 0.47, 0.13, 0.07, 0.31, 0.66 and 0.21 FS at tt
+  and slow_cold) stopped in 4 of 14 decks, at the rise of phi2 (slow_cold,
+  0.47 FS at 1.78 us and 0.13 FS at 17.78 us) and just after the strobe (tt,
+  0.13 FS at 3.10 us and slow_cold, 0.21 FS at 37.77 us). A deck meets such a
+  stop about once in a few hundred cycles, and the three stops of a CI run are
+  the few decks that happen to meet one.
 
 The armed latch was not the cause
-  The comparator's armed latch (two NOR gates that flip as phi2 rises) was
-  replaced by a gate with no memory, strobe_b = NAND(clkc, NOT phi2, pd),
-  which opens one window a cycle because the clock generator drops clkc at
-  the rising clock a unit before phi2. The screen stopped in 5 of 14 decks,
-  against 4 for the first cut, all at the rise of phi2 and after the strobe.
-  The gate stays: it has eight transistors fewer and no state, and the
-  comparator bench orders clkc before phi2 as the generator does.
+  The armed latch (two NOR gates that flip as phi2 rises) was replaced by
+  strobe_b = NAND(clkc, NOT phi2, pd), which opens one window a cycle because
+  clkc drops at the rising clock a unit before phi2. The screen stopped in 5 of
+  14 decks against 4, all at the rise of phi2 and after the strobe. The gate
+  stays, with eight transistors fewer and no state.
 
 Three delay units
-  The clock generator's six RC units were cut to three (one for the early
-  phases' lead, three for the decision and the non-overlap), which gave
-  37,506 Newton iterations for the first 20 us at tt, +0.7 FS, against
-  40,063 with six, but the screen stopped in 7 of 14 decks: six at the rise
-  of phi2, one 2.7 ns after the rising clock as the first unit switched.
+  Three RC units instead of six (one for the early phases' lead, three for the
+  decision and the non-overlap) gave 37,506 iterations for the first 20 us at
+  tt, +0.7 FS, against 40,063, but the screen stopped in 7 of 14 decks, six at
+  the rise of phi2 and one 2.7 ns after the rising clock as the first unit
+  switched.
 
 Nodes moved volts in one Newton iteration
-  The saved state before a stop of the three-unit generator (tt, 0.13 FS,
-  9.1056 us) shows steps of 0.58 to 0.61 ns while the third unit's RC node
-  crossed its inverter's threshold, and the last accepted step leaving that
-  inverter and the next one both mid-swing. In such a step a gate output
-  that holds a few fF is moved by I*h/C, about 100 uA * 0.5 ns / 3 fF, many
-  volts past its rail in one Newton iteration, since the kit's OSDI models
-  have no limiting, and one such runaway leaves the NaN solution of the
-  third pass. Loading the inverter outputs of the delay units with 0.1 pF
-  each cut the screen's stops to 2 of 14, both at the gates that the last
-  unit drives; loading those four gate outputs with 0.1 pF as well cut them
-  to 1 of 14 (tt, 0.21 FS, at 22.43 us, just after the strobe, with phi1e
-  falling during the StrongARM's regeneration). Fix: 0.1 pF on every node
-  of the generator that a delayed edge switches, and the strobe moved after
-  phi1e falls. That generator stopped in 2 of 21 decks of a new screen
-  (inputs 0.05, 0.17, 0.38, 0.52, 0.74, 0.83 and 0.6 FS at tt, slow_cold
-  and fast_hot), both at slow_cold during the start-up (0.69 us, in the
-  supply ramp, and 1.38 us, in a 20 ns step while the slices' bias was still
-  settling), neither at a clock edge.
+  Before a stop of the three-unit generator (tt, 0.13 FS, 9.1056 us) the steps
+  were 0.58 to 0.61 ns while the third unit's RC node crossed its threshold. A
+  gate output of a few fF then moves by I*h/C (about 100 uA * 0.5 ns / 3 fF),
+  volts past its rail in one Newton iteration, since the OSDI models have no
+  limiting, and leaves the NaN of the third pass. Loads of 0.1 pF left 1 of 14
+  screen decks stopping (tt, 0.21 FS, 22.43 us, phi1e falling in the
+  StrongARM's regeneration). Fix: 0.1 pF on every generator node that a delayed
+  edge switches, and the strobe after phi1e falls. A new screen then stopped in
+  2 of 21 decks, both at slow_cold in the start-up (0.69 and 1.38 us).
 
 Load on the StrongARM outputs
-  10 fF on each StrongARM output, to slow its regeneration to about 0.1 ns
-  and keep it inside a few solver steps, stopped the comparator from
-  deciding at slow_cold and fast_hot in the comparator bench (d stayed low
-  for every input of the trip search). Not kept.
+  10 fF on each StrongARM output, to slow its regeneration to about 0.1 ns,
+  stopped the comparator from deciding at slow_cold and fast_hot in the
+  comparator bench (d stayed low for every input of the trip search). Not kept.
 
 Stops that remain
-  With the three-unit generator and its loads, and the comparator without
-  its armed latch but before the latch load below (commit 2989102), the DC
-  sweep (`make sweep`, schematic) completed 13 of its 14 runs, within
-  0.082 %FS and with no latch flip; the tt, -0.47 FS run stopped at
-  152.435 us, 334.9 ns into the cycle, during the StrongARM's regeneration
-  after the strobe, in its second code. The first cut's sweep stopped in 4 of
-  14. The regeneration is fast by design (about 30 ps on nodes of a few fF),
-  so a step of 50 to 90 ps near its balance point can still run away.
+  With the three-unit generator and its loads, and the comparator without the
+  armed latch or the latch load below (commit 2989102), the DC sweep completed
+  13 of 14 runs within 0.082 %FS with no latch flip, where the first cut
+  stopped in 4 of 14. The tt, -0.47 FS run stopped at 152.435 us in the
+  StrongARM's regeneration, which is fast by design (about 30 ps on nodes of a
+  few fF), so a step of 50 to 90 ps near its balance point can still run away.
 
 The SR latch settled in its other state at fast_hot
-  The whole CI run of this generator and comparator (clean clone, commit
-  2989102) completed all 15 conversion decks with no stop, but at fast_hot the comparator's SR latch changed
-  state at the rising clock, in the first time step after the clock's
-  breakpoint (260 to 300 ps long), while both of its inputs were high: once
-  in the 0 FS deck (code -154, 1.40 %FS) and 15 times, in both directions, in
-  the second code of the -0.7 FS deck (4.57 %FS). The first cut's CI decks
-  show no such change. The same run's pd_release at tt stopped at
-  115.102 us, 335.3 ns into the cycle, just after the strobe; the run was
-  stopped before pd_release at slow_cold and fast_hot had finished. A latch
-  whose nodes hold a few fF has, in a step much longer than C over its
-  gates' transconductance, more than one solution of the step's equations,
-  and the Newton iterations can end on the other one.
-  Fix: 0.1 pF on each latch node (C/h above the gates' transconductance up
-  to steps of about 0.3 ns; decisions at +-0.2 mV in 2.4, 5.0 and 1.5 ns at
-  tt, slow_cold and fast_hot against windows of 7.6, 11.7 and 5.2 ns), and
-  0.1 pF on clkc_n, a node of the generator that phi1e's delayed edge
-  switches and that the first version of the loads left out.
+  The clean-clone CI run of commit 2989102 completed all 15 conversion decks,
+  but at fast_hot the SR latch changed state with both inputs high in the first
+  step after the rising clock's breakpoint (260 to 300 ps), once at 0 FS (code
+  -154, 1.40 %FS) and 15 times in the -0.7 FS deck's second code (4.57 %FS).
+  Its pd_release at tt stopped at 115.102 us. In a step much longer than C over
+  gm, a latch on nodes of a few fF has more than one solution, and Newton can
+  end on the other. Fix: 0.1 pF on each latch node (0.2 mV decided in 2.4, 5.0
+  and 1.5 ns against windows of 7.6, 11.7 and 5.2 ns) and on clkc_n.
 
 With the latch load
-  The CI run of commit a1af7ec (clean clone) completed all nine conversion
-  decks at the three corners with no latch flip, within 0.018 %FS, and five
-  of six mismatch samples. Mismatch sample 6 stopped at 1.014 us, in the
-  start-up, in a step of 16 ns just after the supplies' ramp ended, while
-  the slices' bias was still settling (saved state); pd_release at slow_cold
-  stopped at 7.103 us, 336.4 ns into the cycle (not examined). The DC sweep
-  of that commit completed 11 of 14 runs, within 0.063 %FS and with no latch
-  flip, and stopped in 3: tt at -0.47 FS (138.436 us), tt at +0.31 FS
-  (73.102 us) and slow_cold at +0.31 FS (91.105 us), all 2 to 5 ns after a
-  falling clock, where the StrongARM regenerates. The strobe now waits for
-  phi1e and comes 1.2 to 3.5 ns after the clock edge, where the solver's
-  steps are longer than at the first cut's strobe (0.4 to 0.6 ns after the
-  edge), and more of the stops fall there. Not run yet: latch devices of
-  0.3 um instead of 0.13 um in the StrongARM, which give decisions at
-  +-0.2 mV in 1.4, 2.4 and 1.1 ns at tt, slow_cold and fast_hot in the
-  comparator bench (without the latch load) and a regeneration time
-  constant about twice as long against the same step.
+  The clean-clone CI run of commit a1af7ec completed all nine conversion decks
+  within 0.018 %FS with no latch flip, and five of six mismatch samples (sample
+  6 stopped at 1.014 us in the start-up). pd_release at slow_cold stopped at
+  7.103 us (not examined). The DC sweep stopped in 3 of 14 runs (tt, -0.47 FS
+  at 138.436 us, tt and slow_cold, +0.31 FS at 73.102 and 91.105 us), all 2 to
+  5 ns after a falling clock, where the StrongARM regenerates, and the other 11
+  were within 0.063 %FS. The strobe now comes 1.2 to 3.5 ns after the edge
+  instead of 0.4 to 0.6 ns, where the steps are longer.
 
 Fifth pass on the converter
 ---------------------------
 
-Stops in this pass were counted with the stop screen (``make screen``, the
-stop screen document): 40 us of conversion at eight non-round inputs at the
-three corners, and the pd_release decks and mismatch samples whole.
+Stops in this pass were counted with the stop screen (``make screen``, stop
+screen document): 40 us of conversion at eight non-round inputs at the three
+corners, and the pd_release decks and mismatch samples whole.
 
 The first cut stops in one deck of ten
   The screen of the design before this pass (commit 070b6dd, the design of
-  6864294 with the screen's deck option) stopped in 3 of 34 runs: fast_hot at
-  0.681 FS at 31.102 us, mismatch sample 6 at 1.014 us and pd_release at
-  slow_cold at 7.103 us. The last two are the stops of the CI run, so they
-  repeat exactly, as a deterministic stop must.
+  6864294) stopped in 3 of 34 runs: fast_hot, 0.681 FS at 31.102 us, mismatch
+  sample 6 at 1.014 us and pd_release at slow_cold at 7.103 us. The last two
+  repeat the CI run's stops exactly, as a deterministic stop must.
 
 StrongARM loads instead of long latch devices
-  10 fF and 20 fF of MIM on each StrongARM output with minimum-length latch
-  devices gave regeneration time constants of 130, 521 and 69 ps and 208, 808
-  and 104 ps at tt, slow_cold and fast_hot (comparator and summer alone,
-  0.27 mV at the input). At slow_cold the latch sits in weak inversion near
-  half the supply, so a load spreads the time constant over 7.5 times across
-  the corners and the decision at slow_cold takes 8.6 ns with 20 fF. Longer
-  devices compress the spread: L = 0.6 um, kept, gives 156, 269 and 130 ps in
-  comparator_decide and decides 0.2 mV in 3.6, 6.1 and 2.7 ns against windows
-  of 8.7, 13.9 and 5.9 ns.
+  With minimum-length latch devices, 10 fF and 20 fF on each output gave
+  regeneration time constants of 130, 521 and 69 ps and 208, 808 and 104 ps at
+  tt, slow_cold and fast_hot. At slow_cold the latch sits in weak inversion
+  near half the supply, so a load spreads the time constant over 7.5 times
+  across the corners, and with 20 fF the decision there took 8.6 ns. Fix: L =
+  0.6 um, for 156, 269 and 130 ps, with 0.2 mV decided in 3.6, 6.1 and 2.7 ns
+  against windows of 8.7, 13.9 and 5.9 ns (comparator_decide).
 
 Strobe chain too short
   With the strobe from three inverters and a buffer off the clock, clkc left
-  10% 0.11 to 0.22 ns before phi1e and phi1e_b had finished their edges, so
-  the summer was still sampling. Seven inverters gave -0.003 to +0.059 ns.
-  The chain has eleven, for +0.12 to +0.34 ns over the corners.
+  10% 0.11 to 0.22 ns before phi1e and phi1e_b had finished their edges, while
+  the summer still sampled. The chain has eleven inverters, for +0.12 to
+  +0.34 ns over the corners.
 
 Summer still sampling during the strobe
-  In the comparator bench with the summer's switches open after the strobe,
-  a +2.3 mV preset at slow_cold decided 0. The strobe's kick on the floating
-  top plates became about 3 mV differential within 0.2 ns while the bottom
-  plates were still driven. Fix: the summer samples on phi1e, which falls
-  with the clock in one gate, before the strobe.
+  In the comparator bench with the summer's switches open after the strobe, a
+  +2.3 mV preset at slow_cold decided 0, because the strobe's kick on the
+  floating top plates became about 3 mV differential within 0.2 ns while the
+  bottom plates were still driven. Fix: the summer samples on phi1e, which
+  falls with the clock in one gate, before the strobe.
 
 Exact tie without an imbalance
   With a symmetric summer and input pair the tie at u = 0 decided 1 at all
-  three corners after a low preset, so leftover asymmetry settled it. Fix:
-  the summer's top-plate reset switch on the plus side is 0.2 um wider, which
+  three corners after a low preset, so leftover asymmetry settled it. Fix: the
+  summer's top-plate reset switch on the plus side is 0.2 um wider, which
   leaves sump 1.4 to 2.2 mV below sumn when phi2 falls, and the tie decides 0
   after either preset.
 
 Off slices with their fold nodes at ground
-  With the off slices' folding nodes pulled to ground through one closed
-  chopper pair, the off NMOS cascodes had no gate drive and the full output
-  across them. The one-slice gain fell to 53.8 dB at fast_hot, 85 C. Pulling
-  the folding nodes to vbn instead kept the gain, but the sinks then leaked
-  100 to 130 nA per off slice out of vbn at ff, 85 C, against its 1.2 uA
-  diode. Fix: the off slices' chopper gates are both held low, casn1 and
-  casn2 go to the supply and every other internal node to ground.
+  With the off slices' folding nodes at ground, the off NMOS cascodes had no
+  gate drive and the full output across them, and the one-slice gain fell to
+  53.8 dB at fast_hot, 85 C. Folding nodes at vbn kept the gain, but the sinks
+  then leaked 100 to 130 nA per off slice out of vbn's 1.2 uA diode at ff,
+  85 C. Fix: both chopper gates of an off slice are held low, casn1 and casn2
+  go to the supply and every other internal node to ground.
 
 Narrow pass on the load gate
   A 0.5 um pass between vctrl and a slice's load gate sits in the common-mode
@@ -467,83 +385,132 @@ Narrow pass on the load gate
 
 Operating point of ota1_loop with the bias block
   With vcmi and ib1 from the bias block, 16 of 33 operating points of the
-  frozen phases needed ngspice's transient fallback, as before. The int2 and
-  summer sampling capacitors of the bench float in phi2. 1 GOhm paths on
-  their plates and a nodeset of v1 at vcm removed every fallback.
+  frozen phases needed ngspice's transient fallback, because the bench's int2
+  and summer sampling capacitors float in phi2. 1 GOhm paths on their plates
+  and a nodeset of v1 at vcm removed every fallback.
 
 A stop in the StrongARM's evaluation at slow_cold
-  The DC sweep of the mended design (commit 9025b3d) stopped at slow_cold,
-  -0.13 FS, at 118.436 us, 2.96 ns after a falling clock and 1.3 ns after the
-  strobe. Rerun with the nodes of the top level, the comparator and the
-  clock generator saved: the accepted steps grew 0.12, 0.11, 0.18, 0.21 and
-  0.40 ns while the StrongARM's outputs rose together to 0.47 and 0.49 V
-  (23 mV apart, the start of its regeneration, time constant about 270 ps at
-  slow_cold) and the first RC unit's inverter began its edge, and the next
-  step failed. Over the same deck the longest step between the strobe and a
-  50 mV split of the outputs is 0.18 ns in the median cycle and 0.4 to
-  0.57 ns in the cycles whose input is 1 to 1.5 mV, where the common-mode
-  rise lasts longest. It is the pattern of the review's R18 inside the
-  StrongARM itself: its outputs rise together for 0.7 to 2 ns at
-  slow_cold before the latch's NMOS pair conducts, and that rise lets the
-  step grow. On the decks of commit a4bf9c7 (0.1 ns clock edges) the same
-  deck ran on to 125 us with no stop, which shows only that the stop moved.
-  Over the first 12 us at +0.681 FS, with the comparator's nodes
-  saved, every cycle's decision took a step of 1.2 to 1.4 times the local
-  regeneration time constant (the largest growth of the outputs' split in one
-  step, median over the cycles: e^1.37 at slow_cold, e^1.19 at tt, e^1.17 at
-  fast_hot), so every cycle came close to a step that the solver cannot hold.
-  The fast strobe edge does not help: after it the step doubles at each
-  point, and the latch nodes hold a few fF, so their charge stays below
-  ngspice's charge tolerance (1e-14 C) and the truncation error check barely
-  sees them. A charge
-  tolerance of 1e-16 C held the steps but doubled the Newton iterations. Fix:
-  the clock source holds a corner every 0.25 ns from 0.35 to 5.1 ns after each
-  falling edge, so the steps stay under about 0.13 ns while the comparator
-  decides. The same median growth fell to e^0.50, e^0.71 and e^0.75, for 15%,
-  8% and 6% more Newton iterations over those 12 us. At slow_cold a decision
-  on 0.2 mV ends about 7 ns after the falling edge (comparator_decide), after
-  the window, and is not covered.
+  The DC sweep of commit 9025b3d stopped at slow_cold, -0.13 FS, at 118.436 us,
+  1.3 ns after the strobe, after steps that grew from 0.12 to 0.40 ns while the
+  StrongARM's outputs rose together (0.47 and 0.49 V). It is the pattern of
+  finding R18 of the design review inside the StrongARM, whose outputs rise
+  together for 0.7 to 2 ns at slow_cold before the latch's NMOS pair conducts.
+  Over 12 us at +0.681 FS every decision took a step of 1.2 to 1.4 regeneration
+  time constants (median growth e^1.37, e^1.19 and e^1.17 at slow_cold, tt and
+  fast_hot). The latch nodes' charge stays below the charge tolerance
+  (1e-14 C), so the truncation check barely sees them, and 1e-16 C held the
+  steps but doubled the iterations. Fix: the clock source holds a corner every
+  0.25 ns from 0.35 to 5.1 ns after each falling edge, for steps under about
+  0.13 ns, growth of e^0.50, e^0.71 and e^0.75 and 15%, 8% and 6% more
+  iterations. A decision on 0.2 mV at slow_cold ends about 7 ns after the edge,
+  outside that window, and is not covered.
 
 A stop at the clock pin at fast_hot
   The project's CI run of commit b619d78 stopped at fast_hot, -0.7 FS, at
-  126.100 us, 0.33 ns into a rising clock. Rerun with nodes saved, the stop
-  came at the same point. The clock's 0.5 ns edge (50 Ohm, 1 pF) followed
-  twenty 5 ns steps, and the steps after its first breakpoint were 0.074,
-  0.149 and 0.105 ns, where the other cycles of the deck take 0.007 to 0.024
-  ns and then 2 to 13 ps steps through the input inverter's edge. The next
-  step had to hold the rest of the edge of the clock's first inverter (ckb
-  had left the supply and stood at 1.05 V). Fix: the decks drive the clock with
-  0.1 ns edges. The pin's edge is then set by 50 Ohm and 1 pF, and both ends
-  of the source's edge are breakpoints around the inverter's switching. Over
-  12 us at fast_hot the longest step in which the first inverter's output
-  moves by more than 10% of the supply fell from 0.126 to 0.038 ns, and the
-  Newton iterations by 4% (2% at slow_cold).
+  126.100 us, 0.33 ns into a rising clock, again in a rerun. After twenty 5 ns
+  steps the steps into the clock's 0.5 ns edge were 0.074 to 0.149 ns against
+  0.007 to 0.024 ns elsewhere, and the next had to hold the rest of the first
+  clock inverter's edge. Fix: the decks drive the clock with 0.1 ns edges, so
+  50 Ohm and 1 pF set the pin's edge and the source's breakpoints bracket the
+  inverter's switching. At fast_hot the longest step that moves that inverter's
+  output by over 10% of the supply fell from 0.126 to 0.038 ns, and the
+  iterations by 4% (2% at slow_cold).
 
 A second clock edge from the repeating clock source at slow_cold
-  The DC sweep of commit 3a8e3ef ran all 14 decks to their end, but the deck
-  at slow_cold, +0.31 FS printed "XSPICE time is behind vtime" and "Error:
-  time reversal (8.2766794e-05->8.276679137e-05) in Icarus Shim VPI!" at
-  82.767 us, and its code was 3448 against 3418 (signoff reported the deck's
-  rows as not measured). Rerun by hand with the clock's nodes saved, the run
-  printed the same lines at the same time. The time point that ngspice
-  accepted at 82.766708 us, where the rising clock edge starts, had the clock
-  source at 1.08 V instead of 0. The pin rose to 0.88 V in that 245 ps step,
-  fell back to 0.53 V, below the logic's threshold of 0.54 V, and rose again
-  with the real edge, so the logic saw two rising edges 76 ps apart and chop
-  changed twice. The error lines came 86 ps into the edge, while the logic
-  answered the second one. The cause is ngspice 45's repeating PWL source:
-  at a time whose remainder over the period rounds 1.3e-21 s above the
-  period, its search finds no segment and the source keeps the value of the
-  source loaded before it. At this period only 82.766708 us (cycle 124) does
-  so within 330 periods, so every converter deck holds that point in its
-  first conversion. A small deck with the clock source alone gave 0 V there,
-  and 1.08 V with a 1.08 V source beside it, at that time point only. In a
-  rerun of the sweep deck that ended at 82.7675 us the pin fell only to
-  0.546 V, so the edge came early but once. Fix: the decks build the clock
-  from PULSE sources, its corners from five zero-volt PULSE sources in
-  series. The small deck with them gives the same 20 corners a cycle and no
-  wrong value over 330 periods. On these decks (commit 0530d08, through
-  `signoff sim`) the slow_cold, +0.31 FS deck gave 3418 against 3418 with no
-  error line and no latch flip, and the tt deck 3416 as before. The whole
-  DC sweep on these decks ran its 14 decks to their end with no error line
-  and no latch flip, within 0.045 %FS.
+  The DC sweep of commit 3a8e3ef ran its 14 decks to their end, but the
+  slow_cold, +0.31 FS deck printed "Error: time reversal
+  (8.2766794e-05->8.276679137e-05) in Icarus Shim VPI!" and gave 3448 against
+  3418, again in a rerun. The point accepted at 82.766708 us, where a rising
+  clock edge starts, had the clock source at 1.08 V instead of 0, and the pin
+  rose to 0.88 V and fell to 0.53 V, under the logic's 0.54 V threshold, so the
+  logic saw two rising edges 76 ps apart. Cause: where a time's remainder over
+  the period rounds 1.3e-21 s above the period, ngspice 45's repeating PWL
+  source finds no segment and keeps the value of the source loaded before it.
+  Within 330 periods only 82.766708 us (cycle 124) does so, in every converter
+  deck's first conversion. Fix: the clock is built from PULSE sources, with no
+  wrong value over 330 periods. On these decks (commit 0530d08) that deck gives
+  3418, and the whole sweep ran its 14 decks to their end within 0.045 %FS with
+  no error line and no latch flip.
+
+Sixth pass on the converter
+---------------------------
+
+Profiles in this pass are ngspice runs by hand of conversion decks that
+``signoff sim`` wrote for commit 820339d, at tt and +0.7 FS unless named,
+changed by hand as each entry says, on the schematic. Costs are Newton
+iterations from ngspice's rusage.
+
+CI over its budget
+  The project's CI took 104 to 110 minutes on 8 cores against a budget of
+  60 minutes. It ran 18 converter decks and 21 codes (each -0.7 FS deck
+  converts +0.7 FS first), 728 CPU minutes in a clean-clone run of commit
+  a30c988, and the tt, +0.7 FS deck took 306,900 iterations. On its first
+  20 us, side by side with two other runs, a 10 ns ceiling saved 7% of the
+  iterations, a corner every 0.35 ns instead of 0.25 ns saved 4%, and KLU
+  instead of Sparse saved none. Cause: the decks' structure, not their settings
+  (next entries). Fix: the release rows share the conversion runs (15
+  conversions in CI), every run starts in power-down and ends at its first
+  code, and a cycle costs less, as below.
+
+Where a cycle's time points go
+  Over the integrating cycles from 13.5 to 20 us the deck as it stood took 557
+  accepted points a cycle. After the rising and the falling clock it took about
+  52 and 83 in the first 2 ns, 46 and 85 in the next 3 ns (the late phases one
+  RC unit later, and the clock source's corners) and 32 and 64 at the other
+  phase's rise 8 to 13 ns later, and 153 in the quiet stretches, where the 5 ns
+  ceiling set the step. The first 20 us took 53,762 iterations, 49,254 without
+  the 20 corners (-8%), 48,510 with a 20 ns ceiling (-10%) and 43,520 with both
+  (-19%).
+
+One decision delay
+  The late phases now fall two gates after the early ones instead of one RC
+  unit later, and the three RC units are now one of 70 kOhm into 0.1 pF. The
+  first 20 us took 48,635 iterations with the corners and the 5 ns ceiling
+  (-10%), and 37,755 without the corners and with a 20 ns ceiling (-30%). A
+  strobe chain of three gates with a 54 fF node instead of eleven inverters
+  gave 37,960, no gain, because the other edges of the burst hold the steps, so
+  the eleven inverters stay.
+
+Decision delay on the falling clock only
+  A PMOS (0.3 um) pulls the RC node up with the rising clock, so phi1 rises
+  about 3.4 ns after the rising clock (tt), inside that edge's burst, instead
+  of in a burst of its own 8 to 10 ns later. The first 20 us took 34,874
+  iterations (-35% against the deck as it stood). A whole conversion took
+  207,466 iterations without the corners (code 7716 against 7718, 56.0 uW,
+  slicing ratio 0.669, no latch flip) and 233,548 with them.
+
+Clock gated by rst
+  With the clock generator's input gated by NOR(rst, pd), both whole
+  conversions tried at tt stopped, without the corners at 61.433 us on a rising
+  clock edge after 20 ns steps, and with them at 108.499 us in a quiet stretch
+  66 ns after a falling edge. Both took about 7 Newton iterations a point
+  against 3.7. rst changes about 0.4 ns after the rising clock, so the gated
+  clock can carry a short pulse, but the cause was not traced further. Fix:
+  phase_en, which the logic changes on the falling clock, gates the clock, and
+  the same deck completed in 196,175 iterations (code 7714 against 7718).
+
+Corners in the comparator's decision
+  The clock source's 20 corners cost 11% of a whole conversion's iterations on
+  the new generator (233,548 against 207,466). A triangle source with temporary
+  breakpoints every 0.125 ns in the same window cost more (44,061 against
+  40,335 over 20 us), because its control pulse's 10 ps edges restarted the
+  steps at 1 ps. The longest step between the strobe and a 50 mV split of the
+  StrongARM's outputs, per decision at slow_cold, 0.043 FS, over 30 us, is
+  tabled below.
+
+  =======================================  ======  ===============  =======
+  Run                                      Median  90th percentile  Largest
+  =======================================  ======  ===============  =======
+  Design as it stood, with the corners     125 ps  130 ps           133 ps
+  Same, no corners (stops at 9.769 us)     439 ps  447 ps           480 ps
+  New generator, no corners (completes)    294 ps  348 ps           424 ps
+  Same, conversion cycles only             118 ps  300 ps           424 ps
+  =======================================  ======  ===============  =======
+
+  The largest steps came in the control's wait cycles, whose comparator inputs
+  are a fraction of a millivolt. Fix: the corners are removed, and the phases
+  and the strobe stop in power-down and in the wait, so the comparator no
+  longer decides on those inputs. The stop screen is the record (stop screen
+  document). A step longer than the regeneration time constant remains a hazard
+  for decisions on inputs under a few millivolts, and is not fixed in the
+  comparator.

@@ -16,7 +16,8 @@ module eupslice_ctrl #(
     output logic               ch_next,   // input multiplexer may switch
     output logic               rst,       // integrators in reset
     output logic               chop,
-    output logic               sl_en      // slices 1 to 3 on
+    output logic               sl_en,     // slices 1 to 3 on
+    output logic               phase_en   // clock phases run
 );
 
   // POWER-DOWN SYNCHRONISER
@@ -60,6 +61,15 @@ module eupslice_ctrl #(
   end
 
   wire integrating = running && cycle >= 8'(RESET_CYCLES);
+
+  // PHASE ENABLE
+  // The clock phases stop in power-down and while the control waits for the
+  // bias, and start with cycle 0. The enable changes on the falling clock, so
+  // the gated clock never has a short pulse.
+  always_ff @(negedge clk or negedge hold_n) begin
+    if (!hold_n) phase_en <= 1'b0;
+    else         phase_en <= running || (!pd_sync && wait_count == 5'd1);
+  end
 
   assign rst     = !integrating;
   assign ch_next = rst && !pd_sync;

@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
-"""Figures of the conversion bench from the summary that its deck writes."""
+"""Figures of the conversion bench from the summary and records that its deck writes."""
 
 import os
 import pathlib
 import sys
 
+import settle
+
 FULL_CODE = 11026
 BITS = 16
-HEADER = ("conversions", "vin_fs", "vref", "fs", "vdd", "period")
-OPTIONAL = ("t_release",)
+BIAS_MINIMUM = 0.2e-6     # a bias that never started reads near zero
+HEADER = ("conversions", "vin_fs", "vref", "fs", "vdd", "period", "t_release")
 PER_CODE = ("t_valid", "i_int1", "i_ana", "i_dig", "i_int1_four", "v1_residue")
 
 
@@ -23,7 +25,7 @@ def read_summary(text):
         if not fields:
             continue
         try:
-            if fields[0] in HEADER + OPTIONAL and len(fields) == 2:
+            if fields[0] in HEADER and len(fields) == 2:
                 header[fields[0]] = float(fields[1])
             elif len(fields) == 3:
                 codes.setdefault(int(fields[1]), {})[fields[0]] = float(fields[2])
@@ -34,6 +36,8 @@ def read_summary(text):
     missing = [key for key in HEADER if key not in header]
     if missing:
         raise SummaryError(f"missing {', '.join(missing)}")
+    if header["t_release"] <= 0:
+        raise SummaryError("power-down released at time zero")
     count = int(header["conversions"])
     if count < 1 or sorted(codes) != list(range(1, count + 1)):
         raise SummaryError(f"expected conversions 1 to {count}, found {sorted(codes)}")
@@ -133,6 +137,40 @@ def latch_flips(rows, vdd, t_from=None, t_to=None):
     return sum(not any(start <= t <= end for start, end in windows) for t in changes)
 
 
+def period_means(time, value, start, period):
+    """Mean of value over each clock period from start, placed at the period's end."""
+    ends, means = [start], [value[min(range(len(time)), key=lambda k: abs(time[k] - start))]]
+    edge = start
+    index = 0
+    while edge + period <= time[-1]:
+        low, high = edge, edge + period
+        area = 0.0
+        while index + 1 < len(time) and time[index + 1] <= low:
+            index += 1
+        k = index
+        while k + 1 < len(time) and time[k] < high:
+            t0, t1 = max(time[k], low), min(time[k + 1], high)
+            if t1 > t0:
+                x0 = value[k] + (value[k + 1] - value[k]) * (t0 - time[k]) / (time[k + 1] - time[k])
+                x1 = value[k] + (value[k + 1] - value[k]) * (t1 - time[k]) / (time[k + 1] - time[k])
+                area += 0.5 * (x0 + x1) * (t1 - t0)
+            k += 1
+        ends.append(high)
+        means.append(area / period)
+        edge = high
+    return ends, means
+
+
+def bias_settle_us(summary, bias_path):
+    """Time from the power-down release until the test current stays within 1% of its final value."""
+    header, _ = read_summary(summary)
+    time, current = settle.load(bias_path, 1)
+    # Each clock edge kicks the test output for a few ns. The bias is its
+    # level, so settling is judged on the mean of each clock period.
+    ends, means = period_means(time, current, header["t_release"], header["period"])
+    return settle.settle_time(ends, means, header["t_release"], minimum=BIAS_MINIMUM) * 1e6
+
+
 def conversion_latch_flips(summary, latch):
     """Latch flips from the start of the first conversion (150 cycles before its valid) to the last valid,
     so that the supply ramp and the wait before it do not count."""
@@ -144,7 +182,7 @@ def conversion_latch_flips(summary, latch):
 def figures(text):
     header, codes = read_summary(text)
     vin_fs, vref, fs, vdd = header["vin_fs"], header["vref"], header["fs"], header["vdd"]
-    # with two codes the first is taken at +|vin_fs|
+    # the channel-switch deck converts +|vin_fs| before vin_fs
     inputs = [abs(vin_fs)] * (len(codes) - 1) + [vin_fs]
     results = {"error_pct": 0.0}
     for index, (values, level) in enumerate(zip(codes, inputs), 1):
@@ -160,6 +198,10 @@ def figures(text):
     results["int1_ua"] = -last["i_int1"] * 1e6
     results["int1_four_ua"] = -last["i_int1_four"] * 1e6
     results["slicing_ratio"] = slicing_ratio(last["i_int1"], last["i_int1_four"])
+    first_code = codes[0]["t_valid"] - header["t_release"]
+    if first_code <= 0:
+        raise SummaryError("first code valid before the power-down release")
+    results["first_code_us"] = first_code * 1e6
     return results
 
 
@@ -173,10 +215,13 @@ def main(argv=None):
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     path = pathlib.Path(argv[0]) if argv else folder / "conversion_summary.txt"
     latch = pathlib.Path(argv[1]) if len(argv) > 1 else folder / "latch.txt"
+    bias = pathlib.Path(argv[2]) if len(argv) > 2 else folder / "bias_current.txt"
     try:
-        results = figures(path.read_text())
-        results["latch_flips"] = conversion_latch_flips(path.read_text(), latch.read_text())
-    except (OSError, SummaryError) as error:
+        summary = path.read_text()
+        results = figures(summary)
+        results["bias_settle_us"] = bias_settle_us(summary, str(bias))
+        results["latch_flips"] = conversion_latch_flips(summary, latch.read_text())
+    except (OSError, SummaryError, settle.SettleError) as error:
         print(f"conversion figures: {error}", file=sys.stderr)
         return 1
     print_figures(results)

@@ -8,6 +8,7 @@ import sys
 
 STOP = re.compile(r"timestep too small[^\n]*?time\s*=\s*([-+0-9.eE]+)", re.IGNORECASE)
 REACHED = re.compile(r"^transient ran to\s+(\S+)\s+of\s+(\S+)\s*s\s*$", re.MULTILINE)
+HALT = re.compile(r"condition met: stop\s+when v\(valid_late\)", re.IGNORECASE)
 ERROR = re.compile(r"^Error: (.*?)\s*$", re.MULTILINE)
 CUT = re.compile(r"^\.param\s+t_cut\s*=\s*(\S+)\s*$", re.MULTILINE)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -43,9 +44,10 @@ def judge(log, deck="", record=None, post_ok=False):
 
     A run stopped if ngspice reports a step too small, and failed if it reports
     any other error (the co-simulation's time reversal, say). Otherwise it completed
-    if the deck's own line says that the transient ran to its end. Runs of
-    decks that lack that line are judged by their waveform record, which must
-    reach t_cut, or for whole conversions by the post script's codes.
+    if the deck's own line says that the transient ran to its end, or to where
+    ngspice halted it on the delayed valid of its last code. Runs of decks that
+    lack that line are judged by their waveform record, which must reach t_cut,
+    or for whole conversions by the post script's codes.
     """
     stop = STOP.search(log)
     if stop:
@@ -58,7 +60,7 @@ def judge(log, deck="", record=None, post_ok=False):
     reached = REACHED.search(log)
     if reached:
         end, target = float(reached.group(1)), float(reached.group(2))
-        if end < target * (1 - 1e-6):
+        if end < target * (1 - 1e-6) and not HALT.search(log):
             raise ScreenError(f"transient ended at {end} s of {target} s without a stop")
         return "completed", end
     if record is None:
@@ -90,7 +92,7 @@ def read_run(path):
     record = path / "bias_current.txt"
     record = record.read_text() if record.exists() else None
     post = path / "post.log"
-    post_ok = post.exists() and re.search(r"^error_pct\s*=|^first_code_us\s*=", post.read_text(), re.MULTILINE)
+    post_ok = post.exists() and re.search(r"^error_pct\s*=", post.read_text(), re.MULTILINE)
     return judge(log, deck, record, bool(post_ok))
 
 

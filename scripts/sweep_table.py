@@ -76,8 +76,8 @@ def table(folder, commit=None, cut=()):
         "conversion bench through `signoff sim` at tt and slow_cold, on the schematic, with",
         "the decks' solver setting). Latch flips count the changes of the comparator's",
         "latched bit outside strobe-to-reset during the conversions.",
-        "A negative input converts +|vin| first, so its run holds two codes. Codes are",
-        "given with the ideal code in brackets; the error is the worse of the run's codes.",
+        "Each run converts once after the power-down release. Codes are given with the",
+        "ideal code in brackets.",
     ]
     if commit:
         lines += [f"The runs simulated the design and decks of commit {commit}."]

@@ -1,3 +1,4 @@
+import math
 import pathlib
 import sys
 
@@ -7,6 +8,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 import conversion_figures as cf  # noqa: E402
 
 CASES = pathlib.Path(__file__).parent / "cases"
+SUMMARY = (CASES / "conversion_plus07.txt").read_text()
+BIAS = str(CASES / "conversion_bias.txt")
+PERIOD = 6.66667e-07
 
 
 def test_known_code_and_figures():
@@ -17,10 +21,19 @@ def test_known_code_and_figures():
     # 50 + 20 + 10 uA at 1.2 V
     assert results["power_uw"] == pytest.approx(96.0, rel=1e-9)
     assert results["slicing_ratio"] == pytest.approx(50 / 80, rel=1e-9)
+    # valid at 112.1 us, released at 7 us
+    assert results["first_code_us"] == pytest.approx(112.1 - 7.0, rel=1e-6)
+
+
+def test_wrong_code_shows():
+    # bit 0 set adds one code
+    results = cf.figures(SUMMARY.replace("bit0 1 0.0", "bit0 1 1.2"))
+    assert results["code_1"] == 7719
+    assert results["error_pct"] == pytest.approx(1 / 11026 * 100)
 
 
 def test_two_codes_report_the_worse():
-    results = cf.figures((CASES / "conversion_minus07_two_codes.txt").read_text())
+    results = cf.figures((CASES / "channel_switch_two_codes.txt").read_text())
     assert results["code_1"] == 7716 and results["ideal_code_1"] == 7718
     assert results["code_2"] == -7730 and results["ideal_code_2"] == -7718
     assert results["error_pct_1"] == pytest.approx(2 / 11026 * 100)
@@ -29,7 +42,7 @@ def test_two_codes_report_the_worse():
 
 
 def test_worse_code_first():
-    text = (CASES / "conversion_minus07_two_codes.txt").read_text()
+    text = (CASES / "channel_switch_two_codes.txt").read_text()
     swapped = text.replace("bit", "BIT")
     first = [line for line in swapped.splitlines() if line.startswith("BIT") and line.split()[1] == "1"]
     second = [line for line in swapped.splitlines() if line.startswith("BIT") and line.split()[1] == "2"]
@@ -77,24 +90,112 @@ def test_half_level_bit_fails():
         cf.figures(text)
 
 
-@pytest.mark.parametrize("damage", ["drop_bit", "garble", "no_header", "empty"])
+@pytest.mark.parametrize("damage", ["drop_bit", "garble", "no_header", "no_release", "zero_release",
+                                    "garbled_release", "empty"])
 def test_missing_or_garbled_summary_fails(damage, tmp_path):
-    text = (CASES / "conversion_plus07.txt").read_text()
+    text = SUMMARY
     if damage == "drop_bit":
         text = "\n".join(line for line in text.splitlines() if not line.startswith("bit7 "))
     elif damage == "garble":
         text = text.replace("i_ana 1 -2e-05", "i_ana 1 nan?")
     elif damage == "no_header":
         text = "\n".join(line for line in text.splitlines() if not line.startswith("vdd"))
+    elif damage == "no_release":
+        text = text.replace("t_release 7e-06\n", "")
+    elif damage == "zero_release":
+        text = text.replace("t_release 7e-06", "t_release 0")
+    elif damage == "garbled_release":
+        text = text.replace("t_release 7e-06", "t_release seven")
     else:
         text = ""
+    assert text != SUMMARY or damage == "empty"
     path = tmp_path / "summary.txt"
     path.write_text(text)
-    assert cf.main([str(path)]) == 1
+    (tmp_path / "latch.txt").write_text(latch_text(latch_rows([11.2])))
+    assert cf.main([str(path), str(tmp_path / "latch.txt"), BIAS]) == 1
+
+
+def test_release_after_the_code_fails():
+    with pytest.raises(cf.SummaryError):
+        cf.figures(SUMMARY.replace("t_release 7e-06", "t_release 2e-04"))
 
 
 def test_missing_file_fails(tmp_path):
     assert cf.main([str(tmp_path / "absent.txt")]) == 1
+
+
+# BIAS AFTER THE RELEASE
+def averaged_settle(tau):
+    """Settling of period means of 1 - exp(-t/tau): the mean lags one period."""
+    shrink = tau / PERIOD * (1 - math.exp(-PERIOD / tau))
+    return tau * math.log(100 * shrink) + PERIOD
+
+
+def bias_file(tmp_path, tau, extra=lambda t: 0.0):
+    path = tmp_path / "bias.txt"
+    rows = []
+    t = 0.0
+    while t < 60e-6:
+        level = 0.0 if t < 7e-6 else 1e-6 * (1 - math.exp(-(t - 7e-6) / tau))
+        rows.append(f"{t:.9e} {level + extra(t):.9e}")
+        t += 1e-9
+    path.write_text("\n".join(rows) + "\n")
+    return str(path)
+
+
+def test_bias_known_answer():
+    # 1 uA with a 0.5 us time constant from the release at 7 us
+    assert cf.bias_settle_us(SUMMARY, BIAS) == pytest.approx(averaged_settle(0.5e-6) * 1e6, rel=0.05)
+
+
+def test_release_time_is_the_reference():
+    later = SUMMARY.replace("t_release 7e-06", "t_release 8e-06")
+    assert cf.figures(later)["first_code_us"] == pytest.approx(112.1 - 8.0, rel=1e-6)
+    # the same waveform seen from 1 us later
+    assert cf.bias_settle_us(later, BIAS) == pytest.approx(averaged_settle(0.5e-6) * 1e6 - 1.0, rel=0.1)
+
+
+def test_slow_bias_scales(tmp_path):
+    fast = cf.bias_settle_us(SUMMARY, bias_file(tmp_path, 1e-6))
+    slow = cf.bias_settle_us(SUMMARY, bias_file(tmp_path, 2e-6))
+    assert fast == pytest.approx(averaged_settle(1e-6) * 1e6, rel=0.05)
+    assert slow == pytest.approx(averaged_settle(2e-6) * 1e6, rel=0.05)
+    assert slow > 1.8 * fast
+
+
+def test_edge_kicks_are_not_settling(tmp_path):
+    # a 3% dip lasting 2 ns at every clock edge
+    kick = lambda t: -0.03e-6 if (t % PERIOD) < 2e-9 and t > 7e-6 else 0.0
+    assert cf.bias_settle_us(SUMMARY, bias_file(tmp_path, 0.5e-6, kick)) == pytest.approx(
+        averaged_settle(0.5e-6) * 1e6, rel=0.05)
+
+
+def test_late_step_fails(tmp_path):
+    # the level moves by 4% near the end of the run
+    step = lambda t: 0.04e-6 if t > 57e-6 else 0.0
+    with pytest.raises(cf.settle.SettleError):
+        cf.bias_settle_us(SUMMARY, bias_file(tmp_path, 0.5e-6, step))
+
+
+def test_bias_that_never_starts_fails(tmp_path):
+    dead = tmp_path / "dead.txt"
+    dead.write_text("".join(f"{i * 1e-7:.6e} 1e-12\n" for i in range(1200)))
+    with pytest.raises(cf.settle.SettleError):
+        cf.bias_settle_us(SUMMARY, str(dead))
+
+
+def test_missing_or_garbled_bias_record_fails(tmp_path, capsys):
+    summary = tmp_path / "conversion_summary.txt"
+    summary.write_text(SUMMARY)
+    latch = tmp_path / "latch.txt"
+    latch.write_text(latch_text(latch_rows([11.2])))
+    assert cf.main([str(summary), str(latch), str(tmp_path / "absent_bias.txt")]) == 1
+    garbled = tmp_path / "garbled_bias.txt"
+    garbled.write_text(pathlib.Path(BIAS).read_text().replace("1.000000000e-06\n", "one\n", 1))
+    assert cf.main([str(summary), str(latch), str(garbled)]) == 1
+    assert cf.main([str(summary), str(latch), BIAS]) == 0
+    out = capsys.readouterr().out
+    assert "first_code_us = 105.1" in out and "bias_settle_us = " in out
 
 
 def latch_rows(changes, strobes=(10, 20, 30), resets=(15, 25, 35), vdd=1.2, end=40):
@@ -142,10 +243,10 @@ def latch_text(rows, start=12.2e-6, unit=1e-6):
 
 def test_missing_latch_record_fails(tmp_path, capsys):
     summary = tmp_path / "conversion_summary.txt"
-    summary.write_text((CASES / "conversion_plus07.txt").read_text())
-    assert cf.main([str(summary), str(tmp_path / "latch.txt")]) == 1
+    summary.write_text(SUMMARY)
+    assert cf.main([str(summary), str(tmp_path / "latch.txt"), BIAS]) == 1
     (tmp_path / "latch.txt").write_text(latch_text(latch_rows([11.2, 17.2])))
-    assert cf.main([str(summary), str(tmp_path / "latch.txt")]) == 0
+    assert cf.main([str(summary), str(tmp_path / "latch.txt"), BIAS]) == 0
     assert "latch_flips = 1" in capsys.readouterr().out
 
 

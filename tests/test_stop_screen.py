@@ -40,6 +40,22 @@ def test_short_end_without_stop_fails():
         stop_screen.judge("transient ran to 3E-05 of 4E-05 s\n")
 
 
+HALT_LOG = (
+    "4 : condition met: stop  when v(valid_late) > 0.6 when time > 1.627e-05\n"
+    "doAnalyses: pause requested\n\ntran simulation interrupted\n"
+    "transient ran to 1.14702E-04 of 1.23917E-04 s\n"
+)
+
+
+def test_halt_at_the_code_completes():
+    assert stop_screen.judge(HALT_LOG) == ("completed", pytest.approx(1.14702e-04))
+    # a halt on another condition is no code
+    with pytest.raises(stop_screen.ScreenError):
+        stop_screen.judge(HALT_LOG.replace("v(valid_late)", "v(pd)"))
+    with pytest.raises(stop_screen.ScreenError):
+        stop_screen.judge(HALT_LOG.replace("condition met", "condition"))
+
+
 def test_abort_without_stop_fails():
     with pytest.raises(stop_screen.ScreenError):
         stop_screen.judge("tran simulation(s) aborted\n")

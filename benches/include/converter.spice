@@ -36,34 +36,18 @@ cpad_inn vinn 0 1.5p
 * The clock comes from a 50 Ohm driver with 0.1 ns edges. Each pin has 1 pF of pad,
 * so the pin's edge is set by 50 Ohm and 1 pF (about 0.1 ns, 10 to 90%). The
 * source's edge is a breakpoint at each end, so the solver's steps are a few
-* tens of ps while the first clock inverter switches. With 0.5 ns edges the steps
-* on the ramp grew to 0.15 ns and a step that held the inverter's whole edge
+* tens of ps while the first clock gate switches. With 0.5 ns edges the steps
+* on the ramp grew to 0.15 ns and a step that held the gate's whole edge
 * ended a run (design failures document, passes on the converter).
-* The source also holds a corner every 0.25 ns on its low level, from 0.35 to
-* 5.1 ns after each falling edge. Every corner is a breakpoint, after which the
-* solver restarts at a tenth of its step, so its steps stay under about 0.13 ns
-* while the comparator's strobe rises and the StrongARM regenerates (0.6 to 1.4 ns
-* after the falling edge at fast_hot, 1.3 to 2.7 ns at slow_cold; later for inputs
-* under a millivolt). Without them the steps grew to 0.23 ns at fast_hot and
-* 0.39 ns at slow_cold there, one to one and a half regeneration time constants,
-* and a step of that size ended a run at slow_cold (design failures document).
-* The waveform is built from PULSE sources in series, the corners from five
-* zero-volt ones with four corners each. A repeating PWL source is not used: at
-* a period boundary whose remainder rounds above the period (82.766708 us at
-* this period), ngspice 45 gives it the value of the source loaded before it,
-* which put a second rising edge on the clock pin at slow_cold (design failures
-* document).
-vclk clk_a 0 pulse(0 {vdd} 100n 0.1n 0.1n {period/2 - 0.1n} {period})
-vcorner1 clk_b clk_a pulse(0 0 {100n + period/2 + 0.35n} 0.25n 0.25n 0.25n {period})
-vcorner2 clk_c clk_b pulse(0 0 {100n + period/2 + 1.35n} 0.25n 0.25n 0.25n {period})
-vcorner3 clk_d clk_c pulse(0 0 {100n + period/2 + 2.35n} 0.25n 0.25n 0.25n {period})
-vcorner4 clk_e clk_d pulse(0 0 {100n + period/2 + 3.35n} 0.25n 0.25n 0.25n {period})
-vcorner5 clk_src clk_e pulse(0 0 {100n + period/2 + 4.35n} 0.25n 0.25n 0.25n {period})
+vclk clk_src 0 pulse(0 {vdd} 100n 0.1n 0.1n {period/2 - 0.1n} {period})
 rclk clk_src clk 50
 cpad_clk clk 0 1p
 vrst rst_n_src 0 pwl(0 0 200n 0 201n {vdd})
 rrst rst_n_src rst_n 1k
 cpad_rst rst_n 0 1p
+* pd follows the supplies up and is released at the deck's t_release, with a 2 ns fall
+vpd pd_src 0 pwl(0 0 {t_ramp} {vdd} {t_release} {vdd} {t_release + 2n} 0)
+rpd pd_src pd 1k
 cpad_pd pd 0 1p
 
 * CONVERTER
@@ -71,7 +55,7 @@ cpad_pd pd 0 1p
 .include $ROOT/circuits/int1.spice
 .include $ROOT/circuits/int2.spice
 .include $ROOT/circuits/eupslice.spice
-xdut vinp vinn vrefp vrefn vcm clk pd ctl_rst ctl_chop ctl_sl_en d ibtest vdd_int1 vdd_ana vdd_dig 0 eupslice
+xdut vinp vinn vrefp vrefn vcm clk pd ctl_rst ctl_chop ctl_sl_en ctl_phase_en d ibtest vdd_int1 vdd_ana vdd_dig 0 eupslice
 * ibtest: diode-connected PMOS, as a second channel's bias input would load it
 vtest vdd_test 0 pwl(0 0 {t_ramp} {vdd})
 xmtest ibtest ibtest vdd_test vdd_test sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -80,11 +64,31 @@ xmtest ibtest ibtest vdd_test vdd_test sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p 
 aadc [clk rst_n pd d] [dclk drst_n dpd dd] to_logic
 .model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
 actl [dclk drst_n dpd dd] [dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0
-+ dvalid dch_next drst dchop dsl_en] ctrl
++ dvalid dch_next drst dchop dsl_en dphase_en] ctrl
 * irreversible: Icarus cannot step back when ngspice rejects a time step, so
 * the logic only sees accepted time points.
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/eupslice_ctrl.vvp"] delay=10p irreversible=1
-adac [drst dchop dsl_en dvalid dch_next dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0]
-+ [ctl_rst ctl_chop ctl_sl_en valid ch_next q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] to_analog
+adac [drst dchop dsl_en dphase_en dvalid dch_next dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0]
++ [ctl_rst ctl_chop ctl_sl_en ctl_phase_en valid ch_next q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 
+* DELAYED VALID
+* The run halts on valid_late, 20 ns after valid, so that dout is read while
+* valid is still high.
+avalid_delay dvalid dvalid_late valid_delay
+.model valid_delay d_buffer rise_delay=20n fall_delay=20n
+avalid_late [dvalid_late] [valid_late] to_analog
+
+* STEP GUARD
+* Through the supply ramp, the release and the bias settling a breakpoint
+* every 5 ns holds the solver's steps, so a slowly settling node cannot let a
+* step grow past a fast event that it starts (design failures document, passes
+* on the converter). t_guard is 2 us after the release, and the bias settles
+* within 1.32 us of it at every corner. The triangle source sets temporary
+* breakpoints, which do not restart the step at a tenth of its size as a
+* source corner does, so each costs one time point. It drives only its load.
+.param t_guard = {t_release + 2u}
+vguard guard_rate 0 pwl(0 1 {t_guard} 1 {t_guard + 1n} 0)
+aguard guard_rate guard_out step_guard
+.model step_guard triangle(cntl_array=[0 1] freq_array=[1 2e8] out_low=0 out_high=1 duty_cycle=0.5)
+rguard guard_out 0 1k

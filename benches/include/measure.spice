@@ -1,22 +1,30 @@
 * RUN AND SUMMARY
 * The deck sets period, vin_fs, vref, fs, vdd, t_release, t_stop and
 * conversions as .csparam; the post scripts read what this writes.
-* Gear at reltol 1e-3 with a 5 ns ceiling. ngspice lowers trtol to 1 for
-* the whole circuit once an XSPICE device is present, which triples the time
-* points, so xtrtol sets it back to 7. Trapezoidal and looser settings
-* stopped on 'timestep too small' in mid-conversion, and gear at reltol 1e-4
-* with trtol 1 took over 37 CPU minutes a deck.
-* The ceiling keeps a slowly settling node (the bias after the supply ramp)
-* from growing the step past a fast event that it starts. Quiet stretches cost
-* 2 to 3 Newton iterations a point, so it adds little.
+* Gear at reltol 1e-3 with a 50 ns ceiling, and the converter deck's step
+* guard until the bias has settled. The ceiling only bounds the quiet
+* stretches of phi1 and phi2, where the first integrator settles. ngspice lowers trtol to 1 for the whole
+* circuit once an XSPICE device is present, which triples the time points, so
+* xtrtol sets it back to 7. Trapezoidal and looser settings stopped on
+* 'timestep too small' in mid-conversion, and gear at reltol 1e-4 with trtol 1
+* took over 37 CPU minutes a deck.
 .option method=gear reltol=1e-3
 .control
 set num_threads=1
-save v(valid) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
+save v(valid) v(valid_late) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 + i(vint1) i(vana) i(vdig) i(vtest) v(xdut.v1p) v(xdut.v1n)
 + v(xdut.d_int) v(xdut.clkc) v(xdut.xcmp.strobe_b)
 set xtrtol=7
-tran 2n $&t_stop 0 5n
+let vhalf = vdd / 2
+
+* Halt at the last code
+* The transient stops on the delayed valid of the last code, so t_stop only
+* bounds a late code. The time condition lets the earlier codes' valid pass.
+if conversions > 0
+  let t_armed = t_release + (20 + 150 * (conversions - 1)) * period
+  stop when v(valid_late) > $&vhalf when time > $&t_armed
+end
+tran 2n $&t_stop 0 50n
 let t_reached = time[length(time) - 1]
 echo "transient ran to $&t_reached of $&t_stop s"
 * cost of the run, for the run-time table
@@ -29,6 +37,7 @@ wrdata bias_current.txt ibias
 * counts each change of the bit outside strobe-to-reset.
 wrdata latch.txt v(xdut.d_int) v(xdut.clkc) v(xdut.xcmp.strobe_b)
 
+* Summary
 echo "conversions $&conversions" > conversion_summary.txt
 echo "vin_fs $&vin_fs" >> conversion_summary.txt
 echo "vref $&vref" >> conversion_summary.txt
@@ -36,11 +45,11 @@ echo "fs $&fs" >> conversion_summary.txt
 echo "vdd $&vdd" >> conversion_summary.txt
 echo "period $&period" >> conversion_summary.txt
 echo "t_release $&t_release" >> conversion_summary.txt
-let vhalf = vdd / 2
 let k = 1
 while k <= conversions
   meas tran t_valid when v(valid)=$&vhalf rise=$&k
-  let t_bits = t_valid + period / 4
+  * dout and valid change on the same clock edge
+  let t_bits = t_valid + 10n
   let t_start = t_valid - 150 * period
   let t_four_from = t_start + 2 * period
   let t_four_to = t_start + 76 * period

@@ -9,7 +9,7 @@ module tb_eupslice_ctrl;
 
   logic clk = 1'b0, rst_n = 1'b0, pd = 1'b0, d = 1'b0;
   logic signed [15:0] dout;
-  logic valid, ch_next, rst, chop, sl_en;
+  logic valid, ch_next, rst, chop, sl_en, phase_en;
 
   eupslice_ctrl dut (.*);
 
@@ -84,6 +84,8 @@ module tb_eupslice_ctrl;
     if (ch_next && !rst) fail("ch_next high while integrating");
     if (valid && !ch_next) fail("ch_next low in cycle 0");
     if (!rst && chop === last_chop) fail("chop did not toggle");
+    if (!rst && !phase_en) fail("phases stopped while integrating");
+    if (valid && !phase_en) fail("phases stopped in cycle 0");
     last_chop = chop;
   end
 
@@ -115,6 +117,7 @@ module tb_eupslice_ctrl;
       release_edge = edge_count + 1;
       last_valid_edge = -1;
       if (valid) fail("valid during power-down");
+      if (phase_en) fail("phases running during power-down");
       case_index = case_index + 1;      // the aborted case is skipped
       decision_index = 0;
       if (valids != start_valids) fail("valid after a pd pulse");

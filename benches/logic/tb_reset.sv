@@ -7,7 +7,7 @@ module tb_reset;
 
   logic clk = 1'b0, rst_n = 1'b1, pd = 1'b0, d = 1'bx;
   logic signed [15:0] dout;
-  logic valid, ch_next, rst, chop, sl_en;
+  logic valid, ch_next, rst, chop, sl_en, phase_en;
   int unknowns = 0, samples = 0;
   integer seed = 7;
 
@@ -21,11 +21,11 @@ module tb_reset;
 
   task automatic sample;
     samples++;
-    if ((^{dout, valid, ch_next, rst, chop, sl_en}) === 1'bx) begin
+    if ((^{dout, valid, ch_next, rst, chop, sl_en, phase_en}) === 1'bx) begin
       unknowns++;
       if (unknowns <= 5)
-        $display("unknown output at %0t ns: dout %b valid %b ch_next %b rst %b chop %b sl_en %b",
-                 $time, dout, valid, ch_next, rst, chop, sl_en);
+        $display("unknown output at %0t ns: dout %b valid %b ch_next %b rst %b chop %b sl_en %b phase_en %b",
+                 $time, dout, valid, ch_next, rst, chop, sl_en, phase_en);
     end
   endtask
 
