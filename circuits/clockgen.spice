@@ -24,7 +24,9 @@ xd2 s1 s1_b vdd_dig vss sg13g2_inv_1
 * output holds a few fF can be moved many volts past its rails in one Newton
 * iteration of such a step (I*h/C, about 100 uA * 0.5 ns / 3 fF). With 0.1 pF
 * the same step moves the node by about half a volt, and each edge lasts
-* about 1 ns.
+* about 1 ns. The phase gates behind s2 are of drive 2, because s2's own slow
+* edge keeps the steps near 0.2 ns when they switch, and their faster edges
+* shorten the tail of solver steps after each phase edge.
 xr3 ck n3 vss rppd w=0.5u l=130u  $ 70 kOhm into 0.1 pF
 xc3 n3 vss cap_cmim w=8.12u l=8.12u
 xmset n3 ckb vdd_dig vdd_dig sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ about 1.5 ns to the threshold, phi1 after phi2 has fallen
@@ -38,15 +40,15 @@ xcs2 s2 vss cap_cmim w=8.12u l=8.12u
 * decision delay's fast edge.
 xo3 phi1e ckb n3_b vdd_dig vss sg13g2_nor2_2
 xo4 phi1e_b ck s2 vdd_dig vss sg13g2_nand2_2
-xp1 p1_n s1 s2 vdd_dig vss sg13g2_nand2_1
+xp1 p1_n s1 s2 vdd_dig vss sg13g2_nand2_2
 xcg2 p1_n vss cap_cmim w=8.12u l=8.12u
 xp1_i p1_p p1_n vdd_dig vss sg13g2_inv_1
 
 * PHI2 FAMILY
 * phi2e falls with the clock, phi2 two gates later; both rise after the
 * decision delay.
-xp2e p2e_p ck s2 vdd_dig vss sg13g2_nor2_1
-xp2 p2_p s1 s2 vdd_dig vss sg13g2_nor2_1
+xp2e p2e_p ck s2 vdd_dig vss sg13g2_nor2_2
+xp2 p2_p s1 s2 vdd_dig vss sg13g2_nor2_2
 xcg3 p2e_p vss cap_cmim w=8.12u l=8.12u
 xcg4 p2_p vss cap_cmim w=8.12u l=8.12u
 xp2e_i p2e_n p2e_p vdd_dig vss sg13g2_inv_1

@@ -107,7 +107,10 @@ comparator_decide and clockgen_phases feed no row. At every crossing the
 comparator decided +-0.2 mV with the right sign, an exact tie gave 0 after a
 preset of either sign, and the decision came well inside the window from the
 strobe to the rise of phi2. The phases kept a gap at every crossing, and the
-summer was frozen before the strobe.
+summer was frozen before the strobe. The window, gap and freeze columns come
+from clockgen_phases rerun on the clock generator of commit 2b7925d, which
+times phi2 with one RC unit on the falling clock only; the other columns are
+those of commit 9025b3d, whose comparator is unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -122,42 +125,42 @@ summer was frozen before the strobe.
    * - fast_hot_low
      - 1.91
      - 3.82
-     - 7.18
+     - 7.34
      - 184
-     - 2.70
-     - 0.16
+     - 0.90
+     - 0.18
    * - slow_cold_high
      - 1.77
      - 3.47
-     - 10.11
+     - 10.78
      - 150
-     - 4.13
-     - 0.17
+     - 1.34
+     - 0.18
    * - slow_fast_passives
      - 1.61
      - 5.68
-     - 10.43
+     - 10.39
      - 269
-     - 3.48
-     - 0.34
+     - 1.75
+     - 0.38
    * - fast_slow_passives
      - 1.95
      - 2.88
-     - 7.99
+     - 9.03
      - 130
-     - 3.51
-     - 0.11
+     - 0.83
+     - 0.12
    * - slow_hot
      - 1.55
      - 6.27
-     - 13.36
+     - 13.28
      - 301
-     - 4.71
-     - 0.27
+     - 2.15
+     - 0.34
    * - fast_cold
      - 2.09
      - 2.36
-     - 5.85
+     - 6.44
      - 102
-     - 2.46
-     - 0.11
+     - 0.63
+     - 0.13

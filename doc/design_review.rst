@@ -8,7 +8,9 @@ could show. A second reading of the plan and the specification added cases
 C1 to C4. A review of the first cut (its netlists, benches, scripts and RTL,
 a profile of the conversion deck and a whole CI run) added R9 to R17, and a
 review of the stop repairs (decks rerun up to their stops, the waveforms of a
-whole conversion) added R18 to R20. The table keeps each finding, the fix in the design and the run or test that
+whole conversion) added R18 to R20, and a review of their cost (a profile of
+the conversion deck and four conversions by hand) added R21, with R21a to R21e
+from a reading of its fix. The table keeps each finding, the fix in the design and the run or test that
 covers it. Where a finding is still open, the fix column says so and names
 what was tried.
 
@@ -225,44 +227,28 @@ what was tried.
        clock's 0.5 ns ramp held the first inverter's edge (the 0.1 ns edges
        remove that start). Every decision took a step of 1.2 to 1.4 local
        regeneration time constants, since the latch nodes' charge is below
-       ngspice's charge tolerance. Since commit 3a8e3ef the clock source
-       holds a corner every 0.25 ns from 0.35 to 5.1 ns after each falling
-       edge, so the steps stay under 0.13 ns while the comparator decides
-       (median 0.5 to 0.75 time constants, for 6 to 15% more Newton
-       iterations). On those decks the stop screen's 24 decks of 40 us, the
-       DC sweep's 14 decks and the clean-clone CI run's 18 converter decks ran with no stop. Open: a decision on
-       an input under about half a millivolt at slow_cold ends after the
-       corners. The DC sweep's deck at slow_cold, +0.31 FS ended in a time
-       reversal of the co-simulation. Its cause was a second clock edge,
-       made by ngspice's repeating PWL source at 82.766708 us, not R18's
-       pattern, and the decks now build the clock from PULSE sources. On
-       them the DC sweep's 14 decks and the clean-clone CI run of commit
-       55fdfe6, 18 converter decks, ran with no stop, no error line and no
-       latch flip.
+       ngspice's charge tolerance, and from commit 3a8e3ef to commit 820339d
+       twenty corners of the clock source held the steps under 0.13 ns while
+       the comparator decided. Those corners cost 11% of a conversion's
+       Newton iterations and are gone (R21). The phases and the strobe now
+       stop in power-down and in the control's wait, where the comparator's
+       inputs are a fraction of a millivolt, and the phase generator's late
+       edges fall inside the strobe's burst of solver steps. Open: a step
+       longer than the regeneration time constant during a decision on an
+       input under a few millivolts (longest step from the strobe to a 50 mV
+       split at slow_cold, 0.043 FS: median 118 ps and largest 424 ps over
+       the conversion cycles of a 30 us run by hand, against about 270 ps of
+       time constant). The stop screen of the power-down-start decks is the
+       record (stop screen document).
      - The stop screen, before and after (stop screen document); CI and
        ``make sweep``.
    * - R19
      - About 40 conversion codes once the model bench and its fault run,
        over 400 CPU minutes, an hour on 8 cores.
      - high
-     - Budget: CI within 60 minutes on 8 cores until the model bench lands
-       and 75 with it. Every converter deck prints its Newton iterations,
-       time points and analysis time, which is elapsed time on this build;
-       the README's table adds CPU seconds sampled from the processes. Not
-       met: the clean-clone CI run of commit a30c988 took 158 minutes on
-       8 cores beside the DC sweep's last decks (the project's CI run of
-       commit b8f2e2d took 104), and its 18 converter decks 728 CPU
-       minutes, 91 minutes of 8 cores even when packed without a gap. The
-       design's repairs cost 31% more Newton iterations a deck than the
-       design of commit 6864294, and the clock source's corners in the
-       comparator's decision 6 to 15% more. Meeting 60 minutes takes
-       about 40% less cost a code. Alone the tt +0.7 FS deck takes 1,876 CPU
-       seconds, so the 18 decks that the locked rows need are three rounds
-       of 8 cores, about 100 minutes. Three attempts over 20 us of that deck
-       saved 7% (10 ns ceiling), 4% (corners every 0.35 ns) and 0% (KLU)
-       of the iterations, and none was kept. Taken to be out of reach. The
-       clean-clone CI run of commit 55fdfe6 took 118 minutes beside other
-       runs.
+     - Replaced by R21's budget. The clean-clone CI runs of the design
+       before R21 took 104 to 158 minutes on 8 cores, with 18 converter
+       decks of about 307,000 Newton iterations each.
      - The README's run-time table and the wall time of each clean-clone CI
        run.
    * - R20
@@ -271,6 +257,64 @@ what was tried.
      - low
      - None yet. The codes at +-0.9 FS are within 0.2% FS.
      - The overload record at 1.2 FS, which is not built yet.
+   * - R21
+     - CI cannot hold the runs that the rest of the specification adds: 18
+       converter decks and 21 codes, 728 CPU minutes, 104 to 110 minutes on
+       8 cores, with the drawn core, the model and the faults still to come.
+     - high
+     - The release rows share the conversion runs, so CI holds 15
+       conversions. Every conversion run starts in power-down and stops 20 ns
+       after its first valid code. The clock phases and the strobe stop in
+       power-down and during the control's wait and start with cycle 0. The
+       late phases fall two gates after the early ones, and one RC unit that
+       delays only the falling clock times phi2, so each clock edge gives two
+       bursts of solver steps instead of three. The clock source's corners
+       are gone, and the ceiling is 50 ns after the start-up guard. Budget:
+       at most 200,000 Newton iterations for the tt +0.7 FS conversion and
+       3.2 million for one CI's conversions, and CI within 60 minutes on 8
+       cores.
+     - The rusage line of every converter run, the README's run-time table
+       and the wall time of the clean-clone CI run.
+   * - R21a
+     - At 6 to 6.7 ms an iteration, 15 conversions of 200,000 iterations are
+       300 to 333 CPU minutes, too long for a 2-core machine.
+     - high
+     - Budgets in Newton iterations, which are deterministic: 3.2 million for
+       one CI's conversions keeps 8 cores within 60 minutes. A 2-core
+       machine needs about 1.8 million, which is not met.
+     - The README's run-time table.
+   * - R21b
+     - No code in CI starts from a used converter, so a reset that leaves
+       part of v1 passes every row.
+     - high
+     - The reset bench: int1 and int2 with the clock generator and the bias,
+       v1 and v2 charged to the ideal loop's swing at 0.9 FS with slices 1 to
+       3 off, then the two reset cycles as the logic drives them. Rows of the
+       project's own: v1 and v2 within 1 mV 200 ns into cycle 2. The
+       channel-switch case (``make channel``) converts two codes in series
+       outside CI.
+     - reset at every corner.
+   * - R21c
+     - The model's block runs tie each conversion to their own failures.
+     - medium
+     - Not built yet (the model).
+     - The model's bench, when built.
+   * - R21d
+     - A longer ceiling removes R18's start-up guard.
+     - medium
+     - A triangle source sets a temporary breakpoint every 5 ns from the
+       start to 2 us after the release (the bias settles within 1.32 us),
+       and the 50 ns ceiling holds only after it.
+     - The stop screen of the power-down-start decks, with the release at
+       every corner and the six mismatch samples whole.
+   * - R21e
+     - A late first code gives no figure, since the release deck ended 171
+       cycles after the release.
+     - low
+     - The run stops 20 ns after the first valid code, with 121 us after the
+       release as its hard end, so a code between 120 and 121 us is measured
+       and fails its row.
+     - conversion at every corner.
    * - C1
      - The PMOS load sources of each slice sit outside the folding-node
        chopper, so their mismatch and flicker noise reach the code unchopped.
@@ -292,9 +336,11 @@ what was tried.
      - No transistor run holds a second conversion, so charge left on the
        integrators and the slices' turn-on between codes are never tested.
      - medium
-     - The -0.7 FS conversion deck converts +0.7 FS first and switches the
-       input while ch_next is high; the worse code error is reported.
-     - conversion bench at -0.7 FS at every corner.
+     - The channel-switch deck converts +0.7 FS, switches the input while
+       ch_next is high and converts -0.7 FS (``make channel``, outside CI),
+       and the reset bench clears both integrators from their 0.9 FS swing
+       (R21b).
+     - ``make channel`` at tt and slow_cold; reset at every corner.
    * - C4
      - The first OTA's phase margin was measured in phi2 only, although the
        feedback factor is higher and the load lower in phi1.

@@ -486,8 +486,9 @@ Clock gated by rst
   66 ns after a falling edge. Both took about 7 Newton iterations a point
   against 3.7. rst changes about 0.4 ns after the rising clock, so the gated
   clock can carry a short pulse, but the cause was not traced further. Fix:
-  phase_en, which the logic changes on the falling clock, gates the clock, and
-  the same deck completed in 196,175 iterations (code 7714 against 7718).
+  phase_en, which the logic changes on the falling clock, gates the clock.
+  With an enable of that timing from a bench source the same deck completed
+  in 196,175 iterations (code 7714 against 7718).
 
 Corners in the comparator's decision
   The clock source's 20 corners cost 11% of a whole conversion's iterations on
@@ -507,8 +508,8 @@ Corners in the comparator's decision
   Same, conversion cycles only             118 ps  300 ps           424 ps
   =======================================  ======  ===============  =======
 
-  The largest steps came in the control's wait cycles, whose comparator inputs
-  are a fraction of a millivolt. Fix: the corners are removed, and the phases
+  Most of the long steps came in the control's wait cycles, whose comparator
+  inputs are a fraction of a millivolt. Fix: the corners are removed, and the phases
   and the strobe stop in power-down and in the wait, so the comparator no
   longer decides on those inputs. The stop screen is the record (stop screen
   document). A step longer than the regeneration time constant remains a hazard

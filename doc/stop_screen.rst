@@ -2,12 +2,13 @@ Stop screen
 ===========
 
 The stop screen runs the converter decks where transient stops were seen:
-40 us of a conversion (the start-up and about 42 converting cycles) at eight
-non-round DC inputs at tt, slow_cold and fast_hot, then the three pd_release
-decks and the six mismatch samples at 0 FS whole, with the nominal tt run at
-0 FS beside them. A negative input converts +\|vin\| first, so positive inputs
-cover the first 40 us of every conversion deck. A stop is deterministic for a
-given deck, and any change of the circuit or the deck moves it, so the screen
+40 us of a conversion at eight non-round DC inputs at tt, slow_cold and
+fast_hot, then the six mismatch samples at 0 FS whole, with the nominal tt
+run at 0 FS beside them. Since commit 2b7925d every converter deck starts in
+power-down and releases pd about 2 us after the supply ramp, so each 40 us
+deck holds the supply ramp, the release, the bias settling, the control's
+wait and about 37 converting cycles. A stop is deterministic for a given
+deck, and any change of the circuit or the deck moves it, so the screen
 gives a rate over many decks, not a repeat.
 
 ``make screen`` runs it on the schematic and writes the table of its commit
@@ -18,14 +19,17 @@ that line, the waveform record reaching t_cut or the post script's codes.
 
 The first two screens below ran decks whose clock source had 0.5 ns edges.
 Since commit a4bf9c7 the decks drive the clock with 0.1 ns edges (design
-failures document, a stop at the clock pin at fast_hot), and since commit
-3a8e3ef the clock source also holds the solver's steps under 0.13 ns while
-the comparator decides (design failures document, a stop in the StrongARM's
-evaluation at slow_cold). On those decks only the screen's 24 decks of 40 us
-were run, by the first command of ``make screen``; the three pd_release decks
-and the six mismatch samples whole, which CI also runs at those corners and
-samples, ran only in the clean-clone CI run of commit a30c988 (the same
-decks), where all completed with no error; they are not in the table below.
+failures document, a stop at the clock pin at fast_hot). From commit 3a8e3ef
+to commit 820339d the clock source also held the solver's steps under 0.13 ns
+while the comparator decided (design failures document, a stop in the
+StrongARM's evaluation at slow_cold), and the decks of those screens ran the
+pd_release bench, which the conversion runs have replaced. On those decks
+only the screen's 24 decks of 40 us were run, by the first command of
+``make screen``; the three pd_release decks and the six mismatch samples
+whole ran only in the clean-clone CI run of commit a30c988 (the same decks),
+where all completed with no error, and are not in the table below. The last
+screen runs the decks of commit 2b7925d, without the clock source's corners
+(design failures document, corners in the comparator's decision).
 
 Before the stop repairs, commit 070b6dd
 ---------------------------------------

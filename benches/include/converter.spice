@@ -80,15 +80,17 @@ avalid_delay dvalid dvalid_late valid_delay
 avalid_late [dvalid_late] [valid_late] to_analog
 
 * STEP GUARD
-* Through the supply ramp, the release and the bias settling a breakpoint
-* every 5 ns holds the solver's steps, so a slowly settling node cannot let a
-* step grow past a fast event that it starts (design failures document, passes
-* on the converter). t_guard is 2 us after the release, and the bias settles
-* within 1.32 us of it at every corner. The triangle source sets temporary
-* breakpoints, which do not restart the step at a tenth of its size as a
-* source corner does, so each costs one time point. It drives only its load.
+* Through the supply ramp and for 2 us after the release a breakpoint every
+* 5 ns holds the solver's steps, so a slowly settling node cannot let a step
+* grow past a fast event that it starts (design failures document, passes on
+* the converter). The bias settles within 1.32 us of the release at every
+* corner. In between, pd holds the whole converter off. The triangle source
+* sets temporary breakpoints, which do not restart the step at a tenth of its
+* size as a source corner does, so each costs one time point. It drives only
+* its load.
 .param t_guard = {t_release + 2u}
-vguard guard_rate 0 pwl(0 1 {t_guard} 1 {t_guard + 1n} 0)
+vguard guard_rate 0 pwl(0 1 {t_ramp + 0.5u} 1 {t_ramp + 0.501u} 0
++ {t_release} 0 {t_release + 1n} 1 {t_guard} 1 {t_guard + 1n} 0)
 aguard guard_rate guard_out step_guard
 .model step_guard triangle(cntl_array=[0 1] freq_array=[1 2e8] out_low=0 out_high=1 duty_cycle=0.5)
 rguard guard_out 0 1k
