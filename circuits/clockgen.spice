@@ -13,11 +13,14 @@ xd1 s1_b ck vdd_dig vss sg13g2_inv_1
 xd2 s1 s1_b vdd_dig vss sg13g2_inv_1
 
 * DECISION DELAY
-* One RC unit that delays only the falling clock: mset pulls n3 up with the
-* rising clock, and the rppd discharges it after the falling one. phi2 rises
-* about 10 ns after the falling clock, which leaves the comparator its
-* decision window, while phi1 rises about 2 ns after the rising clock, inside
-* that edge's burst of solver steps.
+* Two RC units that delay only the falling clock: mset1 and mset3 pull their
+* nodes up with the rising clock, and the rppds discharge them after the
+* falling one. phi2 rises about 9 ns after the falling clock, which leaves the
+* comparator its decision window, while phi1 rises about 3 ns after the rising
+* clock, inside that edge's burst of solver steps. One unit of twice the time
+* constant let the solver's steps grow to 2 ns where its node crossed the
+* inverter's threshold, and a conversion stopped there (design failures
+* document); with two units they stay under 1 ns.
 *
 * Every node that switches some nanoseconds after a clock edge carries 0.1 pF.
 * The solver's steps have grown to 0.3 to 1 ns by then, and a gate whose
@@ -27,9 +30,16 @@ xd2 s1 s1_b vdd_dig vss sg13g2_inv_1
 * about 1 ns. The phase gates behind s2 are of drive 2, because s2's own slow
 * edge keeps the steps near 0.2 ns when they switch, and their faster edges
 * shorten the tail of solver steps after each phase edge.
-xr3 ck n3 vss rppd w=0.5u l=130u  $ 70 kOhm into 0.1 pF
+xr1 ck n1 vss rppd w=0.5u l=60u  $ 32 kOhm into 0.1 pF
+xc1 n1 vss cap_cmim w=8.12u l=8.12u
+xmset1 n1 ckb vdd_dig vdd_dig sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xu1 n1_b n1 vdd_dig vss sg13g2_inv_1
+xcb1 n1_b vss cap_cmim w=8.12u l=8.12u
+xu2 n2 n1_b vdd_dig vss sg13g2_inv_1
+xcb2 n2 vss cap_cmim w=8.12u l=8.12u
+xr3 n2 n3 vss rppd w=0.5u l=60u
 xc3 n3 vss cap_cmim w=8.12u l=8.12u
-xmset n3 ckb vdd_dig vdd_dig sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ about 1.5 ns to the threshold, phi1 after phi2 has fallen
+xmset3 n3 ckb vdd_dig vdd_dig sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ phi1 after phi2 has fallen
 xu3 n3_b n3 vdd_dig vss sg13g2_inv_1
 xcb3 n3_b vss cap_cmim w=8.12u l=8.12u
 xs2 s2 n3_b vdd_dig vss sg13g2_inv_1
@@ -100,6 +110,9 @@ cw_clkc_11 clkc_11 vss 2f
 cw_ck ck vss 4f
 cw_s1_b s1_b vss 2f
 cw_s1 s1 vss 3f
+cw_n1 n1 vss 2f
+cw_n1_b n1_b vss 2f
+cw_n2 n2 vss 2f
 cw_n3 n3 vss 2f
 cw_n3_b n3_b vss 2f
 cw_s2 s2 vss 3f

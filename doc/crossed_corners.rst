@@ -108,7 +108,7 @@ comparator decided +-0.2 mV with the right sign, an exact tie gave 0 after a
 preset of either sign, and the decision came well inside the window from the
 strobe to the rise of phi2. The phases kept a gap at every crossing, and the
 summer was frozen before the strobe. The window, gap and freeze columns come
-from clockgen_phases rerun on the clock generator of commit 2b7925d, which
+from clockgen_phases rerun on the clock generator of commit 3668cd0, which
 times phi2 with one RC unit on the falling clock only; the other columns are
 those of commit 9025b3d, whose comparator is unchanged.
 
@@ -125,42 +125,42 @@ those of commit 9025b3d, whose comparator is unchanged.
    * - fast_hot_low
      - 1.91
      - 3.82
-     - 7.34
+     - 7.01
      - 184
-     - 0.90
-     - 0.18
+     - 1.05
+     - 0.19
    * - slow_cold_high
      - 1.77
      - 3.47
-     - 10.78
+     - 10.35
      - 150
-     - 1.34
-     - 0.18
+     - 1.51
+     - 0.19
    * - slow_fast_passives
      - 1.61
      - 5.68
-     - 10.39
+     - 9.75
      - 269
-     - 1.75
-     - 0.38
+     - 1.99
+     - 0.36
    * - fast_slow_passives
      - 1.95
      - 2.88
-     - 9.03
+     - 8.76
      - 130
-     - 0.83
-     - 0.12
+     - 0.96
+     - 0.13
    * - slow_hot
      - 1.55
      - 6.27
-     - 13.28
+     - 12.56
      - 301
-     - 2.15
-     - 0.34
+     - 2.43
+     - 0.33
    * - fast_cold
      - 2.09
      - 2.36
-     - 6.44
+     - 6.23
      - 102
-     - 0.63
+     - 0.72
      - 0.13

@@ -391,19 +391,12 @@ Operating point of ota1_loop with the bias block
 
 A stop in the StrongARM's evaluation at slow_cold
   The DC sweep of commit 9025b3d stopped at slow_cold, -0.13 FS, at 118.436 us,
-  1.3 ns after the strobe, after steps that grew from 0.12 to 0.40 ns while the
-  StrongARM's outputs rose together (0.47 and 0.49 V). It is the pattern of
-  finding R18 of the design review inside the StrongARM, whose outputs rise
-  together for 0.7 to 2 ns at slow_cold before the latch's NMOS pair conducts.
-  Over 12 us at +0.681 FS every decision took a step of 1.2 to 1.4 regeneration
-  time constants (median growth e^1.37, e^1.19 and e^1.17 at slow_cold, tt and
-  fast_hot). The latch nodes' charge stays below the charge tolerance
-  (1e-14 C), so the truncation check barely sees them, and 1e-16 C held the
-  steps but doubled the iterations. Fix: the clock source holds a corner every
-  0.25 ns from 0.35 to 5.1 ns after each falling edge, for steps under about
-  0.13 ns, growth of e^0.50, e^0.71 and e^0.75 and 15%, 8% and 6% more
-  iterations. A decision on 0.2 mV at slow_cold ends about 7 ns after the edge,
-  outside that window, and is not covered.
+  1.3 ns after the strobe, after steps that grew to 0.40 ns while the
+  StrongARM's outputs rose together. Cause: the latch nodes' charge stays below
+  the charge tolerance (1e-14 C), so every decision took a step of 1.2 to 1.4
+  regeneration time constants. Fix at the time: the clock source held a corner
+  every 0.25 ns from 0.35 to 5.1 ns after each falling edge, for 6 to 15% more
+  iterations (removed in the sixth pass).
 
 A stop at the clock pin at fast_hot
   The project's CI run of commit b619d78 stopped at fast_hot, -0.7 FS, at
@@ -417,20 +410,13 @@ A stop at the clock pin at fast_hot
   iterations by 4% (2% at slow_cold).
 
 A second clock edge from the repeating clock source at slow_cold
-  The DC sweep of commit 3a8e3ef ran its 14 decks to their end, but the
-  slow_cold, +0.31 FS deck printed "Error: time reversal
-  (8.2766794e-05->8.276679137e-05) in Icarus Shim VPI!" and gave 3448 against
-  3418, again in a rerun. The point accepted at 82.766708 us, where a rising
-  clock edge starts, had the clock source at 1.08 V instead of 0, and the pin
-  rose to 0.88 V and fell to 0.53 V, under the logic's 0.54 V threshold, so the
-  logic saw two rising edges 76 ps apart. Cause: where a time's remainder over
-  the period rounds 1.3e-21 s above the period, ngspice 45's repeating PWL
-  source finds no segment and keeps the value of the source loaded before it.
-  Within 330 periods only 82.766708 us (cycle 124) does so, in every converter
-  deck's first conversion. Fix: the clock is built from PULSE sources, with no
-  wrong value over 330 periods. On these decks (commit 0530d08) that deck gives
-  3418, and the whole sweep ran its 14 decks to their end within 0.045 %FS with
-  no error line and no latch flip.
+  The sweep deck of commit 3a8e3ef at slow_cold, +0.31 FS printed a time
+  reversal of the co-simulation at 82.767 us and gave 3448 against 3418. The
+  clock source read 1.08 V instead of 0 at that one time point, so the logic
+  saw two rising edges 76 ps apart. Cause: ngspice 45's repeating PWL source
+  finds no segment where a time's remainder over the period rounds just above
+  the period, and keeps another source's value. Fix: the clock is built from
+  PULSE sources, and the whole sweep of commit 0530d08 ran with no error line.
 
 Sixth pass on the converter
 ---------------------------
@@ -515,3 +501,13 @@ Corners in the comparator's decision
   document). A step longer than the regeneration time constant remains a hazard
   for decisions on inputs under a few millivolts, and is not fixed in the
   comparator.
+
+A 50 ns ceiling
+  Over the first 30 us at tt a 50 ns ceiling saved 2.6% of the iterations
+  against 20 ns, and a screen of 24 decks of 40 us at the three corners ran
+  with no stop. The channel-switch deck at slow_cold then stopped at
+  89.214 us, 115 ns into phi2 of a one-slice cycle, when a step that followed
+  one of 26.9 ns failed, after 326,424 iterations, about 10 a point against
+  3.7. The node that ran away was not traced. Fix: the ceiling is 20 ns, at
+  which whole conversions at the three corners completed with their usual
+  iterations a point.

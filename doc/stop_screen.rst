@@ -28,7 +28,7 @@ only the screen's 24 decks of 40 us were run, by the first command of
 ``make screen``; the three pd_release decks and the six mismatch samples
 whole ran only in the clean-clone CI run of commit a30c988 (the same decks),
 where all completed with no error, and are not in the table below. The last
-screen runs the decks of commit 2b7925d, without the clock source's corners
+screen runs the decks of commit 3668cd0, without the clock source's corners
 (design failures document, corners in the comparator's decision).
 
 Before the stop repairs, commit 070b6dd
