@@ -15,29 +15,32 @@ xd2 s1 s1_b vdd_dig vss sg13g2_inv_1
 * DECISION DELAY
 * Two RC units that delay only the falling clock: mset1 and mset3 pull their
 * nodes up with the rising clock, and the rppds discharge them after the
-* falling one. phi2 rises about 9 ns after the falling clock, which leaves the
-* comparator its decision window, while phi1 rises about 3 ns after the rising
-* clock, inside that edge's burst of solver steps. One unit of twice the time
-* constant let the solver's steps grow to 2 ns where its node crossed the
-* inverter's threshold, and a conversion stopped there (design failures
-* document); with two units they stay under 1 ns.
+* falling one. phi2 rises about 13 ns after the falling clock (tt), which leaves the
+* comparator its decision window, while phi1 rises about 5 ns after the rising
+* clock, inside that edge's burst of solver steps.
 *
-* Every node that switches some nanoseconds after a clock edge carries 0.1 pF.
-* The solver's steps have grown to 0.3 to 1 ns by then, and a gate whose
-* output holds a few fF can be moved many volts past its rails in one Newton
-* iteration of such a step (I*h/C, about 100 uA * 0.5 ns / 3 fF). With 0.1 pF
-* the same step moves the node by about half a volt, and each edge lasts
-* about 1 ns. The phase gates behind s2 are of drive 2, because s2's own slow
-* edge keeps the steps near 0.2 ns when they switch, and their faster edges
-* shorten the tail of solver steps after each phase edge.
-xr1 ck n1 vss rppd w=0.5u l=60u  $ 32 kOhm into 0.1 pF
+* The second unit, whose crossing starts phi2 and everything that switches
+* with it, is the short one, so the solver's steps stay under about 0.8 ns at
+* its threshold. A unit of 7 ns there let them grow to 2 ns, and conversions
+* stopped at that crossing (design failures document). The first unit's
+* crossing, where the steps reach 3 ns, only switches xu1 into 0.3 pF, which a
+* step of that length moves by under half a volt.
+*
+* Every other node that switches some nanoseconds after a clock edge carries
+* 0.1 pF. A gate whose output holds a few fF can be moved many volts past its
+* rails in one Newton iteration of a long step (I*h/C, about 100 uA * 0.5 ns /
+* 3 fF). With 0.1 pF the same step moves the node by about half a volt, and
+* each edge lasts about 1 ns. The phase gates behind s2 are of drive 2,
+* because s2's own slow edge keeps the steps near 0.2 ns when they switch, and
+* their faster edges shorten the tail of solver steps after each phase edge.
+xr1 ck n1 vss rppd w=0.5u l=100u  $ 53 kOhm into 0.1 pF
 xc1 n1 vss cap_cmim w=8.12u l=8.12u
 xmset1 n1 ckb vdd_dig vdd_dig sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xu1 n1_b n1 vdd_dig vss sg13g2_inv_1
-xcb1 n1_b vss cap_cmim w=8.12u l=8.12u
+xcb1 n1_b vss cap_cmim w=14u l=14u  $ 0.3 pF, see above
 xu2 n2 n1_b vdd_dig vss sg13g2_inv_1
 xcb2 n2 vss cap_cmim w=8.12u l=8.12u
-xr3 n2 n3 vss rppd w=0.5u l=60u
+xr3 n2 n3 vss rppd w=0.5u l=28u  $ 15 kOhm into 0.1 pF
 xc3 n3 vss cap_cmim w=8.12u l=8.12u
 xmset3 n3 ckb vdd_dig vdd_dig sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ phi1 after phi2 has fallen
 xu3 n3_b n3 vdd_dig vss sg13g2_inv_1

@@ -108,8 +108,8 @@ comparator decided +-0.2 mV with the right sign, an exact tie gave 0 after a
 preset of either sign, and the decision came well inside the window from the
 strobe to the rise of phi2. The phases kept a gap at every crossing, and the
 summer was frozen before the strobe. The window, gap and freeze columns come
-from clockgen_phases rerun on the clock generator of commit 3668cd0, which
-times phi2 with one RC unit on the falling clock only; the other columns are
+from clockgen_phases rerun on the clock generator of commit ae8c66b, which
+times phi2 with two RC units on the falling clock only; the other columns are
 those of commit 9025b3d, whose comparator is unchanged.
 
 .. list-table::
@@ -125,42 +125,42 @@ those of commit 9025b3d, whose comparator is unchanged.
    * - fast_hot_low
      - 1.91
      - 3.82
-     - 7.01
+     - 7.94
      - 184
-     - 1.05
+     - 1.57
      - 0.19
    * - slow_cold_high
      - 1.77
      - 3.47
-     - 10.35
+     - 11.55
      - 150
-     - 1.51
-     - 0.19
+     - 2.17
+     - 0.18
    * - slow_fast_passives
      - 1.61
      - 5.68
-     - 9.75
+     - 11.30
      - 269
-     - 1.99
-     - 0.36
+     - 3.35
+     - 0.35
    * - fast_slow_passives
      - 1.95
      - 2.88
-     - 8.76
+     - 9.38
      - 130
-     - 0.96
-     - 0.13
+     - 1.20
+     - 0.12
    * - slow_hot
      - 1.55
      - 6.27
-     - 12.56
+     - 14.57
      - 301
-     - 2.43
+     - 3.92
      - 0.33
    * - fast_cold
      - 2.09
      - 2.36
-     - 6.23
+     - 6.77
      - 102
-     - 0.72
-     - 0.13
+     - 0.98
+     - 0.12

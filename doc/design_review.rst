@@ -266,8 +266,8 @@ what was tried.
        conversions. Every conversion run starts in power-down and stops 20 ns
        after its first valid code. The clock phases and the strobe stop in
        power-down and during the control's wait and start with cycle 0. The
-       late phases fall two gates after the early ones, and one RC unit that
-       delays only the falling clock times phi2, so each clock edge gives two
+       late phases fall two gates after the early ones, and two RC units that
+       delay only the falling clock time phi2, so each clock edge gives two
        bursts of solver steps instead of three. The clock source's corners
        are gone, and the ceiling is 50 ns after the start-up guard. Budget:
        at most 200,000 Newton iterations for the tt +0.7 FS conversion and

@@ -511,3 +511,16 @@ A 50 ns ceiling
   3.7. The node that ran away was not traced. Fix: the ceiling is 20 ns, at
   which whole conversions at the three corners completed with their usual
   iterations a point.
+
+One RC unit for the decision delay
+  The stop screen's deck at tt, 0.562 FS stopped at 27.774 us, 7.6 ns after a
+  falling clock, after a step of 1.2 ns, while the single RC unit's node neared
+  its inverter's threshold. Rerun by hand, the solver's longest step from 2 to
+  11 ns after each falling clock had a median of 1.37 ns and reached 2.10 ns
+  (1.24 and 1.76 ns with 0.3 pF on the inverter's output and a shorter
+  resistor). Cause: the unit's time constant of about 7 ns, which lets the
+  steps grow past the inverter's switching, the pattern of the first clock
+  generator's single RC delay. Fix: two RC units of 32 kOhm into 0.1 pF, both
+  pulled up with the rising clock. On that deck the longest step has a median
+  of 0.61 ns and reaches 0.91 ns, and it took 57,952 iterations against 60,205
+  for the variant with 0.3 pF.
