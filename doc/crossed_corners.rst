@@ -108,7 +108,7 @@ comparator decided +-0.2 mV with the right sign, an exact tie gave 0 after a
 preset of either sign, and the decision came well inside the window from the
 strobe to the rise of phi2. The phases kept a gap at every crossing, and the
 summer was frozen before the strobe. The window, gap and freeze columns come
-from clockgen_phases rerun on the clock generator of commit ae8c66b, which
+from clockgen_phases rerun on the clock generator of commit 800180f, which
 times phi2 with two RC units on the falling clock only; the other columns are
 those of commit 9025b3d, whose comparator is unchanged.
 
@@ -125,42 +125,42 @@ those of commit 9025b3d, whose comparator is unchanged.
    * - fast_hot_low
      - 1.91
      - 3.82
-     - 7.94
+     - 9.82
      - 184
-     - 1.57
+     - 2.28
      - 0.19
    * - slow_cold_high
      - 1.77
      - 3.47
-     - 11.55
+     - 14.20
      - 150
-     - 2.17
-     - 0.18
+     - 3.06
+     - 0.19
    * - slow_fast_passives
      - 1.61
      - 5.68
-     - 11.30
+     - 14.19
      - 269
-     - 3.35
-     - 0.35
+     - 4.68
+     - 0.36
    * - fast_slow_passives
      - 1.95
      - 2.88
-     - 9.38
+     - 11.24
      - 130
-     - 1.20
-     - 0.12
+     - 1.50
+     - 0.13
    * - slow_hot
      - 1.55
      - 6.27
-     - 14.57
+     - 18.27
      - 301
-     - 3.92
+     - 5.57
      - 0.33
    * - fast_cold
      - 2.09
      - 2.36
-     - 6.77
+     - 8.22
      - 102
-     - 0.98
-     - 0.12
+     - 1.29
+     - 0.13

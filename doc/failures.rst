@@ -514,13 +514,24 @@ A 50 ns ceiling
 
 One RC unit for the decision delay
   The stop screen's deck at tt, 0.562 FS stopped at 27.774 us, 7.6 ns after a
-  falling clock, after a step of 1.2 ns, while the single RC unit's node neared
-  its inverter's threshold. Rerun by hand, the solver's longest step from 2 to
-  11 ns after each falling clock had a median of 1.37 ns and reached 2.10 ns
-  (1.24 and 1.76 ns with 0.3 pF on the inverter's output and a shorter
-  resistor). Cause: the unit's time constant of about 7 ns, which lets the
-  steps grow past the inverter's switching, the pattern of the first clock
-  generator's single RC delay. Fix: two RC units of 32 kOhm into 0.1 pF, both
-  pulled up with the rising clock. On that deck the longest step has a median
-  of 0.61 ns and reaches 0.91 ns, and it took 57,952 iterations against 60,205
-  for the variant with 0.3 pF.
+  falling clock, after a step of 1.2 ns, while the single RC unit's node
+  neared its inverter's threshold. Rerun by hand, the longest step from 2 to
+  11 ns after each falling clock had a median of 1.37 ns and reached 2.10 ns.
+  Two equal units of 32 kOhm completed that deck, but two screen decks at
+  slow_cold (0.043 and 0.117 FS) stopped at 24.447 and 36.447 us, 13.8 ns
+  after a falling clock, after steps of 1.4 ns at the second unit's crossing.
+  Cause: a slow RC ramp lets the steps grow past the switching of the
+  inverter that starts phi2's cascade, the pattern of the first clock
+  generator's single RC delay. Fix: a long first unit (53 kOhm) into 0.3 pF
+  and a short second unit (15 kOhm). At slow_cold the steps stay under 0.8 ns
+  at the second unit's crossing and reach 3 ns at the first one, and the
+  three decks that had stopped completed.
+
+A rising edge after long steps
+  The stop screen's deck at slow_cold, 0.479 FS on the decks of commit 800180f
+  stopped at 30.767 us, on a rising clock edge reached after 20 ns steps, as a
+  whole conversion at tt of the rst-gated clock had (above). The cause inside
+  the step was not traced. Fix: a zero-volt source in series with the clock
+  adds a breakpoint 0.3 ns before each rising edge, so the edge starts from
+  steps of tens of ps. That deck then completed, and the tt, +0.7 FS
+  conversion took 199,389 iterations against 198,299 without it.

@@ -28,14 +28,15 @@ only the screen's 24 decks of 40 us were run, by the first command of
 ``make screen``; the three pd_release decks and the six mismatch samples
 whole ran only in the clean-clone CI run of commit a30c988 (the same decks),
 where all completed with no error, and are not in the table below. The last
-screen runs the decks of commit ae8c66b, without the clock source's corners
-(design failures document, corners in the comparator's decision). Two
+screen runs the decks of commit 800180f, without the clock source's corners
+(design failures document, corners in the comparator's decision). Three
 screens before it are not tabled, because they were ended early. The decks
 of commit 2b7925d, with a 50 ns ceiling, ran all 24 decks of 40 us with no
 stop, but a whole conversion at slow_cold stopped (design failures document,
 a 50 ns ceiling). The decks of commit 3668cd0, with one RC unit for the
-decision delay, stopped at tt, 0.562 FS at 27.774 us, one of the first eight
-decks (design failures document, one RC unit for the decision delay).
+decision delay, stopped at tt, 0.562 FS, and those of commit ae8c66b, with
+two equal units, at slow_cold, 0.043 and 0.117 FS (design failures document,
+one RC unit for the decision delay).
 
 Before the stop repairs, commit 070b6dd
 ---------------------------------------

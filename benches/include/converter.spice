@@ -39,7 +39,13 @@ cpad_inn vinn 0 1.5p
 * tens of ps while the first clock gate switches. With 0.5 ns edges the steps
 * on the ramp grew to 0.15 ns and a step that held the gate's whole edge
 * ended a run (design failures document, passes on the converter).
-vclk clk_src 0 pulse(0 {vdd} 100n 0.1n 0.1n {period/2 - 0.1n} {period})
+* A zero-volt source in series adds one breakpoint 0.3 ns before each rising
+* edge, so the solver meets the edge with steps of tens of ps. Two runs whose
+* steps reached 20 ns right up to a rising edge stopped on it (design failures
+* document, a rising edge after long steps). Its other corners fall on the
+* clock's own.
+vclk clk_a 0 pulse(0 {vdd} 100n 0.1n 0.1n {period/2 - 0.1n} {period})
+vpre clk_src clk_a pulse(0 0 {100n - 0.3n} 0.3n 0.1n {period/2} {period})
 rclk clk_src clk 50
 cpad_clk clk 0 1p
 vrst rst_n_src 0 pwl(0 0 200n 0 201n {vdd})
@@ -80,7 +86,7 @@ avalid_delay dvalid dvalid_late valid_delay
 avalid_late [dvalid_late] [valid_late] to_analog
 
 * STEP GUARD
-* Through the supply ramp and for 2 us after the release a breakpoint every
+* Through the supply ramp and for 1.5 us after the release a breakpoint every
 * 5 ns holds the solver's steps, so a slowly settling node cannot let a step
 * grow past a fast event that it starts (design failures document, passes on
 * the converter). The bias settles within 1.32 us of the release at every
@@ -88,8 +94,8 @@ avalid_late [dvalid_late] [valid_late] to_analog
 * sets temporary breakpoints, which do not restart the step at a tenth of its
 * size as a source corner does, so each costs one time point. It drives only
 * its load.
-.param t_guard = {t_release + 2u}
-vguard guard_rate 0 pwl(0 1 {t_ramp + 0.5u} 1 {t_ramp + 0.501u} 0
+.param t_guard = {t_release + 1.5u}
+vguard guard_rate 0 pwl(0 1 {t_ramp + 0.2u} 1 {t_ramp + 0.201u} 0
 + {t_release} 0 {t_release + 1n} 1 {t_guard} 1 {t_guard + 1n} 0)
 aguard guard_rate guard_out step_guard
 .model step_guard triangle(cntl_array=[0 1] freq_array=[1 2e8] out_low=0 out_high=1 duty_cycle=0.5)
