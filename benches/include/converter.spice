@@ -44,8 +44,19 @@ cpad_inn vinn 0 1.5p
 * steps reached 20 ns right up to a rising edge stopped on it (design failures
 * document, a rising edge after long steps). Its other corners fall on the
 * clock's own.
+* Sixteen more corners, every 0.25 ns from 1.1 to 4.85 ns after each falling
+* edge, hold the solver's steps under about 0.13 ns while the StrongARM's
+* outputs rise together and regenerate. Without them a conversion stopped in
+* that rise (design failures document, corners in the comparator's decision).
+* They start with the first strobe, the falling edge of cycle 0, 18 rising
+* edges after the release, because the strobe is off while the phases stop.
+.param t_strobe = {100n + 22.5 * period}
 vclk clk_a 0 pulse(0 {vdd} 100n 0.1n 0.1n {period/2 - 0.1n} {period})
-vpre clk_src clk_a pulse(0 0 {100n - 0.3n} 0.3n 0.1n {period/2} {period})
+vpre clk_b clk_a pulse(0 0 {100n - 0.3n} 0.3n 0.1n {period/2} {period})
+vcorner1 clk_c clk_b pulse(0 0 {t_strobe + 1.1n} 0.25n 0.25n 0.25n {period})
+vcorner2 clk_d clk_c pulse(0 0 {t_strobe + 2.1n} 0.25n 0.25n 0.25n {period})
+vcorner3 clk_e clk_d pulse(0 0 {t_strobe + 3.1n} 0.25n 0.25n 0.25n {period})
+vcorner4 clk_src clk_e pulse(0 0 {t_strobe + 4.1n} 0.25n 0.25n 0.25n {period})
 rclk clk_src clk 50
 cpad_clk clk 0 1p
 vrst rst_n_src 0 pwl(0 0 200n 0 201n {vdd})
