@@ -229,17 +229,14 @@ what was tried.
        regeneration time constants, since the latch nodes' charge is below
        ngspice's charge tolerance, and from commit 3a8e3ef to commit 820339d
        twenty corners of the clock source held the steps under 0.13 ns while
-       the comparator decided. Those corners cost 11% of a conversion's
-       Newton iterations and are gone (R21). The phases and the strobe now
-       stop in power-down and in the control's wait, where the comparator's
-       inputs are a fraction of a millivolt, and the phase generator's late
-       edges fall inside the strobe's burst of solver steps. Open: a step
-       longer than the regeneration time constant during a decision on an
-       input under a few millivolts (longest step from the strobe to a 50 mV
-       split at slow_cold, 0.043 FS: median 118 ps and largest 424 ps over
-       the conversion cycles of a 30 us run by hand, against about 270 ps of
-       time constant). The stop screen of the power-down-start decks is the
-       record (stop screen document).
+       the comparator decided. Removing them saved 11% of a conversion's
+       Newton iterations, but mismatch sample 3 then stopped in the
+       StrongARM's common-mode rise with steps of 0.11 to 0.18 ns, so sixteen
+       corners, from 1.1 to 4.85 ns after each falling edge, hold the steps
+       again, from the first strobe on. The phases and the strobe stop in
+       power-down and in the control's wait. Open: a decision that ends after
+       the corners (an input under about half a millivolt at slow_cold), and a
+       comparator whose regeneration is safe without them.
      - The stop screen, before and after (stop screen document); CI and
        ``make sweep``.
    * - R19
@@ -268,11 +265,13 @@ what was tried.
        power-down and during the control's wait and start with cycle 0. The
        late phases fall two gates after the early ones, and two RC units that
        delay only the falling clock time phi2, so each clock edge gives two
-       bursts of solver steps instead of three. The clock source's corners
-       are gone, and the ceiling is 50 ns after the start-up guard. Budget:
+       bursts of solver steps instead of three. The clock source keeps
+       sixteen corners in the comparator's decision (R18), the ceiling is
+       20 ns after the start-up guard, and one breakpoint 0.3 ns before each
+       rising clock edge takes the place of the old ceiling there. Budget:
        at most 200,000 Newton iterations for the tt +0.7 FS conversion and
        3.2 million for one CI's conversions, and CI within 60 minutes on 8
-       cores.
+       cores. Not met with the corners: {{R21_FIGURES}}
      - The rusage line of every converter run, the README's run-time table
        and the wall time of the clean-clone CI run.
    * - R21a
@@ -302,9 +301,10 @@ what was tried.
    * - R21d
      - A longer ceiling removes R18's start-up guard.
      - medium
-     - A triangle source sets a temporary breakpoint every 5 ns from the
-       start to 2 us after the release (the bias settles within 1.32 us),
-       and the 50 ns ceiling holds only after it.
+     - A triangle source sets a temporary breakpoint every 5 ns through the
+       supply ramp and for 1.5 us after the release (the bias settles within
+       1.32 us), and the 20 ns ceiling holds only outside those windows. A
+       50 ns ceiling was tried and stopped a whole conversion at slow_cold.
      - The stop screen of the power-down-start decks, with the release at
        every corner and the six mismatch samples whole.
    * - R21e

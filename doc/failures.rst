@@ -495,12 +495,12 @@ Corners in the comparator's decision
   =======================================  ======  ===============  =======
 
   Most of the long steps came in the control's wait cycles, whose comparator
-  inputs are a fraction of a millivolt. Fix: the corners are removed, and the phases
-  and the strobe stop in power-down and in the wait, so the comparator no
-  longer decides on those inputs. The stop screen is the record (stop screen
-  document). A step longer than the regeneration time constant remains a hazard
-  for decisions on inputs under a few millivolts, and is not fixed in the
-  comparator.
+  inputs are a fraction of a millivolt, so the phases and the strobe now stop
+  there. Without the corners, the stop screen of commit e5e8a70 ran its 24
+  decks of 40 us with no stop, but mismatch sample 3 (tt, 0 FS) stopped at
+  96.435 us, 1.7 ns after a falling clock, in the StrongARM's common-mode rise,
+  with steps of 0.11 to 0.18 ns. Fix: sixteen corners, every 0.25 ns from 1.1
+  to 4.85 ns after each falling edge, from the first strobe on.
 
 A 50 ns ceiling
   Over the first 30 us at tt a 50 ns ceiling saved 2.6% of the iterations
@@ -534,4 +534,5 @@ A rising edge after long steps
   the step was not traced. Fix: a zero-volt source in series with the clock
   adds a breakpoint 0.3 ns before each rising edge, so the edge starts from
   steps of tens of ps. That deck then completed, and the tt, +0.7 FS
-  conversion took 199,389 iterations against 198,299 without it.
+  conversion took 199,389 iterations, against 198,299 on the decks of commit
+  ae8c66b without it.

@@ -28,15 +28,21 @@ only the screen's 24 decks of 40 us were run, by the first command of
 ``make screen``; the three pd_release decks and the six mismatch samples
 whole ran only in the clean-clone CI run of commit a30c988 (the same decks),
 where all completed with no error, and are not in the table below. The last
-screen runs the decks of commit 800180f, without the clock source's corners
-(design failures document, corners in the comparator's decision). Three
-screens before it are not tabled, because they were ended early. The decks
-of commit 2b7925d, with a 50 ns ceiling, ran all 24 decks of 40 us with no
-stop, but a whole conversion at slow_cold stopped (design failures document,
-a 50 ns ceiling). The decks of commit 3668cd0, with one RC unit for the
-decision delay, stopped at tt, 0.562 FS, and those of commit ae8c66b, with
-two equal units, at slow_cold, 0.043 and 0.117 FS (design failures document,
-one RC unit for the decision delay).
+screens run the power-down-start decks. The decks of commit e5e8a70 have no
+corners in the comparator's decision, and mismatch sample 3 stopped there
+(design failures document, corners in the comparator's decision). The decks
+of commit 9699adc hold sixteen corners again, from the first strobe on; of
+that screen only the 24 decks of 40 us were run, and the six mismatch samples
+whole ran in the clean-clone CI run of the same commit. Four screens before
+them are not tabled, because they were ended early. The decks of commit
+2b7925d, with a 50 ns ceiling, ran all 24 decks of 40 us with no stop, but a
+whole conversion at slow_cold stopped (design failures document, a 50 ns
+ceiling). The decks of commit 3668cd0, with one RC unit for the decision
+delay, stopped at tt, 0.562 FS, and those of commit ae8c66b, with two equal
+units, at slow_cold, 0.043 and 0.117 FS (design failures document, one RC
+unit for the decision delay). The decks of commit 800180f stopped at
+slow_cold, 0.479 FS, on a rising clock edge (design failures document, a
+rising edge after long steps).
 
 Before the stop repairs, commit 070b6dd
 ---------------------------------------
@@ -268,6 +274,195 @@ After the stop repairs, commit 9025b3d
 
 Steps held in the comparator's decision, 40 us decks, commit 3a8e3ef
 --------------------------------------------------------------------
+
+24 of 24 runs completed, 0 stopped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - Result
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.043
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.117
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.238
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.356
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.479
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.562
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.681
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.857
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.043
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.117
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.238
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.356
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.479
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.562
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.681
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.857
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.043
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.117
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.238
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.356
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.479
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.562
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.681
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.857
+     - completed (40.0 us)
+
+Power-down-start decks, commit e5e8a70
+--------------------------------------
+
+30 of 31 runs completed, 1 stopped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - Result
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.043
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.117
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.238
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.356
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.479
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.562
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.681
+     - completed (40.0 us)
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.857
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.043
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.117
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.238
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.356
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.479
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.562
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.681
+     - completed (40.0 us)
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.857
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.043
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.117
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.238
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.356
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.479
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.562
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.681
+     - completed (40.0 us)
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.857
+     - completed (40.0 us)
+   * - conversion
+     - tt_vin_fs_0.0
+     - completed (114.8 us)
+   * - conversion
+     - tt_vin_fs_0.0_sample_1
+     - completed (114.8 us)
+   * - conversion
+     - tt_vin_fs_0.0_sample_2
+     - completed (114.8 us)
+   * - conversion
+     - tt_vin_fs_0.0_sample_3
+     - stopped at 96.435 us
+   * - conversion
+     - tt_vin_fs_0.0_sample_4
+     - completed (114.8 us)
+   * - conversion
+     - tt_vin_fs_0.0_sample_5
+     - completed (114.8 us)
+   * - conversion
+     - tt_vin_fs_0.0_sample_6
+     - completed (114.8 us)
+
+Power-down-start decks with the corners, commit 9699adc
+-------------------------------------------------------
 
 24 of 24 runs completed, 0 stopped.
 

@@ -95,19 +95,3 @@ adac [drst dchop dsl_en dphase_en dvalid dch_next dq15 dq14 dq13 dq12 dq11 dq10 
 avalid_delay dvalid dvalid_late valid_delay
 .model valid_delay d_buffer rise_delay=20n fall_delay=20n
 avalid_late [dvalid_late] [valid_late] to_analog
-
-* STEP GUARD
-* Through the supply ramp and for 1.5 us after the release a breakpoint every
-* 5 ns holds the solver's steps, so a slowly settling node cannot let a step
-* grow past a fast event that it starts (design failures document, passes on
-* the converter). The bias settles within 1.32 us of the release at every
-* corner. In between, pd holds the whole converter off. The triangle source
-* sets temporary breakpoints, which do not restart the step at a tenth of its
-* size as a source corner does, so each costs one time point. It drives only
-* its load.
-.param t_guard = {t_release + 1.5u}
-vguard guard_rate 0 pwl(0 1 {t_ramp + 0.2u} 1 {t_ramp + 0.201u} 0
-+ {t_release} 0 {t_release + 1n} 1 {t_guard} 1 {t_guard + 1n} 0)
-aguard guard_rate guard_out step_guard
-.model step_guard triangle(cntl_array=[0 1] freq_array=[1 2e8] out_low=0 out_high=1 duty_cycle=0.5)
-rguard guard_out 0 1k

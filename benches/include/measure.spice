@@ -1,9 +1,11 @@
 * RUN AND SUMMARY
 * The deck sets period, vin_fs, vref, fs, vdd, t_release, t_stop and
 * conversions as .csparam; the post scripts read what this writes.
-* Gear at reltol 1e-3 with a 20 ns ceiling, and the converter deck's step
-* guard through the start-up. With a 50 ns ceiling a whole conversion at
-* slow_cold stopped in the settling of phi2 (design failures document). ngspice lowers trtol to 1 for the whole
+* Gear at reltol 1e-3 with a 5 ns ceiling. The ceiling keeps a slowly settling
+* node (the bias after the release, the first integrator in phi2) from growing
+* the step past a fast event or into a step that Newton cannot solve. With a
+* 20 ns ceiling a whole conversion at slow_cold stopped 120 ns into phi2
+* (design failures document). ngspice lowers trtol to 1 for the whole
 * circuit once an XSPICE device is present, which triples the time points, so
 * xtrtol sets it back to 7. Trapezoidal and looser settings stopped on
 * 'timestep too small' in mid-conversion, and gear at reltol 1e-4 with trtol 1
@@ -24,7 +26,7 @@ if conversions > 0
   let t_armed = t_release + (20 + 150 * (conversions - 1)) * period
   stop when v(valid_late) > $&vhalf when time > $&t_armed
 end
-tran 2n $&t_stop 0 20n
+tran 2n $&t_stop 0 5n
 let t_reached = time[length(time) - 1]
 echo "transient ran to $&t_reached of $&t_stop s"
 * cost of the run, for the run-time table
