@@ -266,12 +266,17 @@ what was tried.
        late phases fall two gates after the early ones, and two RC units that
        delay only the falling clock time phi2, so each clock edge gives two
        bursts of solver steps instead of three. The clock source keeps
-       sixteen corners in the comparator's decision (R18), the ceiling is
-       20 ns after the start-up guard, and one breakpoint 0.3 ns before each
-       rising clock edge takes the place of the old ceiling there. Budget:
+       sixteen corners in the comparator's decision (R18) and adds one
+       breakpoint 0.3 ns before each rising clock edge, and the ceiling stays
+       5 ns, because 20 ns and 50 ns ceilings stopped whole conversions at
+       slow_cold in phi2. Budget:
        at most 200,000 Newton iterations for the tt +0.7 FS conversion and
        3.2 million for one CI's conversions, and CI within 60 minutes on 8
-       cores. Not met with the corners: {{R21_FIGURES}}
+       cores. The last is met (25 minutes in the clean-clone CI run of
+       commit 7ff308e), the iteration budgets are not: 245,475 for the tt
+       +0.7 FS conversion and 3,783,336 for the 15 conversions. Without the
+       corners and with a 20 ns ceiling the tt conversion took 198,299, but
+       such decks stopped in the comparator's decision and in phi2.
      - The rusage line of every converter run, the README's run-time table
        and the wall time of the clean-clone CI run.
    * - R21a
@@ -301,10 +306,10 @@ what was tried.
    * - R21d
      - A longer ceiling removes R18's start-up guard.
      - medium
-     - A triangle source sets a temporary breakpoint every 5 ns through the
-       supply ramp and for 1.5 us after the release (the bias settles within
-       1.32 us), and the 20 ns ceiling holds only outside those windows. A
-       50 ns ceiling was tried and stopped a whole conversion at slow_cold.
+     - The 5 ns ceiling holds through every run. A triangle source that set
+       a breakpoint every 5 ns through the start-up under a 20 ns ceiling
+       worked, but the 20 ns ceiling stopped a conversion in phi2 and is not
+       kept.
      - The stop screen of the power-down-start decks, with the release at
        every corner and the six mismatch samples whole.
    * - R21e

@@ -508,9 +508,8 @@ A 50 ns ceiling
   with no stop. The channel-switch deck at slow_cold then stopped at
   89.214 us, 115 ns into phi2 of a one-slice cycle, when a step that followed
   one of 26.9 ns failed, after 326,424 iterations, about 10 a point against
-  3.7. The node that ran away was not traced. Fix: the ceiling is 20 ns, at
-  which whole conversions at the three corners completed with their usual
-  iterations a point.
+  3.7. The node that ran away was not traced. Fix: a 20 ns ceiling, which
+  stopped too (a 20 ns ceiling, below).
 
 One RC unit for the decision delay
   The stop screen's deck at tt, 0.562 FS stopped at 27.774 us, 7.6 ns after a
@@ -536,3 +535,13 @@ A rising edge after long steps
   steps of tens of ps. That deck then completed, and the tt, +0.7 FS
   conversion took 199,389 iterations, against 198,299 on the decks of commit
   ae8c66b without it.
+
+A 20 ns ceiling
+  With a 20 ns ceiling and the corners, the clean-clone CI run of commit
+  9699adc completed 14 of its 15 conversions, but slow_cold, -0.7 FS stopped at
+  80.553 us, 120 ns into phi2 of a one-slice cycle, after 314,766 iterations,
+  again about twice the usual a point. The tt, +0.7 FS conversion took 217,133
+  iterations there. Cause: the same long steps in phi2's settling as with
+  50 ns; the node that runs away was not traced. Fix: the 5 ns ceiling of the
+  design before this pass, everywhere, which also takes the place of the
+  start-up guard.

@@ -33,7 +33,12 @@ corners in the comparator's decision, and mismatch sample 3 stopped there
 (design failures document, corners in the comparator's decision). The decks
 of commit 9699adc hold sixteen corners again, from the first strobe on; of
 that screen only the 24 decks of 40 us were run, and the six mismatch samples
-whole ran in the clean-clone CI run of the same commit. Four screens before
+whole ran in the clean-clone CI run of the same commit, where a conversion at
+slow_cold, -0.7 FS stopped in phi2 with the 20 ns ceiling (design failures
+document, a 20 ns ceiling). The decks of commit 7ff308e differ from those of
+9699adc by the 5 ns ceiling, which also replaces the start-up guard; the
+screen was not rerun on them, and
+their record is the clean-clone CI run of that commit (README). Four screens before
 them are not tabled, because they were ended early. The decks of commit
 2b7925d, with a 50 ns ceiling, ran all 24 decks of 40 us with no stop, but a
 whole conversion at slow_cold stopped (design failures document, a 50 ns
