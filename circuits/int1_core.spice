@@ -53,18 +53,4 @@ xcin9 sn cin cap_cmim w=8.12u l=8.12u
 xcin10 sn cin cap_cmim w=8.12u l=8.12u
 xcin11 sn cin cap_cmim w=8.12u l=8.12u
 
-* WIRE LOADS
-cw_bp bp vss 8f $ wire load estimate
-cw_bn bn vss 8f $ wire load estimate
-cw_tp tp vss 6f $ wire load estimate
-cw_tn tn vss 6f $ wire load estimate
-cw_sp sp vss 10f $ wire load estimate
-cw_sn sn vss 10f $ wire load estimate
-cw_gp gp vss 6f $ wire load estimate
-cw_gn gn vss 6f $ wire load estimate
-cw_op op vss 12f $ wire load estimate
-cw_on on vss 12f $ wire load estimate
-cw_vctrl vctrl vss 10f $ wire load estimate
-cw_chsl chsl vss 10f $ wire load estimate
-cw_chsl_b chsl_b vss 10f $ wire load estimate
 .ends int1_core

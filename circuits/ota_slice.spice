@@ -75,13 +75,4 @@ xm_chp21 top2 chop_b casp1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.
 xm_top1 top1 gload vdd vdd sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u          $ gm/ID 10 at 2.8 uA
 xm_top2 top2 gload vdd vdd sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 
-* WIRE LOADS
-cw_fold1 fold1 vss 2f   $ wire load estimate
-cw_fold2 fold2 vss 2f   $ wire load estimate
-cw_outp outp vss 3f     $ wire load estimate
-cw_outn outn vss 3f     $ wire load estimate
-cw_tail tail vss 1f     $ wire load estimate
-cw_gtail gtail vss 2f   $ wire load estimate
-cw_gsink gsink vss 2f   $ wire load estimate
-cw_gload gload vss 2f   $ wire load estimate
 .ends ota_slice
