@@ -1,10 +1,11 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/eupslice.toml
 VVP := build/rtl/eupslice_ctrl.vvp
 RTL := rtl/eupslice_ctrl.sv rtl/eupslice_ctrl_cosim.sv
 REQUIREMENTS := build/requirements.stamp
 
-.PHONY: all rtl gmid ideal sim sweep screen channel crossed check signoff clean
+.PHONY: all rtl gmid layout layout-plot ideal sim sweep screen channel crossed check signoff clean
 
 all: rtl gmid
 
@@ -18,6 +19,14 @@ $(REQUIREMENTS): requirements.txt
 	mkdir -p $(dir $@)
 	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# LAYOUT
+layout: $(REQUIREMENTS)
+	$(PYTHON) layout/int1_core.py
+
+# The layout picture of the datasheet, generated here from the core's GDS
+layout-plot: layout
+	$(PYTHON_EXE) scripts/layout_plot.py build/gds/int1_core.gds doc/int1_core_layout.png
 
 gmid:
 	$(PYTHON) scripts/gmid.py --out build/gmid

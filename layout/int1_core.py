@@ -1,0 +1,199 @@
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cap_array  # noqa: E402
+import ota_slice  # noqa: E402
+from pcells import ROOT  # noqa: E402
+
+METAL2, VIA2, METAL3, VIA3, METAL4 = (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
+TEXT = 25
+VIA = 0.19
+TRACK = 0.5
+POWER = 2.0
+PITCH = 1.0
+GAP = 3.0   # between cells, clear of the wells' and the MIM's spacing rules
+
+# Slice 0 always runs, so its enables sit on the rails and it takes the plain chop.
+SLICE_NETS = {
+    0: {"en": "vdd", "en_b": "vss", "chop": "chop", "chop_b": "chop_b"},
+    1: {"en": "sl_en", "en_b": "sl_en_b", "chop": "chsl", "chop_b": "chsl_b"},
+}
+SHARED = {"inp": "gp", "inn": "gn", "outp": "op", "outn": "on"}
+
+ROWS = ["vss", "vdd", "gp", "gn", "op", "on", "vbtail", "vbn", "vbsc", "vbcn", "vbcp", "vctrl",
+        "sl_en", "sl_en_b", "chsl", "chsl_b", "chop", "chop_b"]
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                             (snap(max(x0, x1)), snap(max(y0, y1))), layer=layer[0], datatype=layer[1]))
+
+
+def via(cell, layer, x, y, width, height):
+    # One cut for a signal crossing, at most three by three on a power line, since larger arrays need wider spacing.
+    count_x = min(3, max(1, int((width - 0.1 + 0.22) // (VIA + 0.22))))
+    count_y = min(3, max(1, int((height - 0.1 + 0.22) // (VIA + 0.22))))
+    span_x = count_x * VIA + (count_x - 1) * 0.22
+    span_y = count_y * VIA + (count_y - 1) * 0.22
+    for i in range(count_x):
+        for j in range(count_y):
+            left = x - span_x / 2 + i * (VIA + 0.22)
+            bottom = y - span_y / 2 + j * (VIA + 0.22)
+            box(cell, layer, left, bottom, left + VIA, bottom + VIA)
+
+
+def width_of(net):
+    return POWER if net in ("vdd", "vss") else TRACK
+
+
+def net_of(slice_index, port):
+    nets = SLICE_NETS[0 if slice_index == 0 else 1]
+    return nets.get(port, SHARED.get(port, port))
+
+
+class Channel:
+    """Metal3 verticals beside a column of cells, each ending on its net's Metal4 row."""
+
+    def __init__(self, cell, x_start, direction):
+        self.cell = cell
+        self.x = x_start
+        self.direction = direction
+        self.columns = {}
+
+    def column(self, net):
+        if net not in self.columns:
+            half = width_of(net) / 2
+            centre = self.x + self.direction * half
+            self.x = centre + self.direction * (half + PITCH - TRACK)
+            self.columns[net] = [centre, None, None]
+        return self.columns[net]
+
+    def tap(self, net, edge_x, y, stub_width):
+        column = self.column(net)
+        half = width_of(net) / 2
+        box(self.cell, METAL2, edge_x, y - stub_width / 2, column[0] + self.direction * half, y + stub_width / 2)
+        via(self.cell, VIA2, column[0], y, width_of(net), stub_width)
+        column[1] = y - stub_width / 2 if column[1] is None else min(column[1], y - stub_width / 2)
+        column[2] = y + stub_width / 2 if column[2] is None else max(column[2], y + stub_width / 2)
+
+    def close(self, rows):
+        for net, (x, low, high) in self.columns.items():
+            row_y = rows[net]
+            half = width_of(net) / 2
+            box(self.cell, METAL3, x - half, low, x + half, row_y + half)
+            via(self.cell, VIA3, x, row_y, width_of(net), width_of(net))
+            rows.reach(net, x - half, x + half)
+
+
+class Rows(dict):
+    """Metal4 rows of the top channel, drawn once every column has reached them."""
+
+    def __init__(self, y_start):
+        super().__init__()
+        y = y_start
+        for net in ROWS:
+            half = width_of(net) / 2
+            self[net] = y + half
+            y += 2 * half + PITCH - TRACK
+        self.top = y
+        self.spans = {}
+
+    def reach(self, net, x0, x1):
+        low, high = self.spans.get(net, (x0, x1))
+        self.spans[net] = (min(low, x0), max(high, x1))
+
+    def draw(self, cell):
+        for net, (x0, x1) in self.spans.items():
+            half = width_of(net) / 2
+            box(cell, METAL4, x0, self[net] - half, x1, self[net] + half)
+            cell.add(gdstk.Label(net, (snap(x0 + 0.3), snap(self[net])), layer=METAL4[0], texttype=TEXT))
+
+
+def build(lib):
+    slice_cell = ota_slice.ota_slice_cell(lib)
+    chop_cell = ota_slice.slice_chop_cell(lib)
+    array = cap_array.cap_array_cell(lib)
+    core = lib.new_cell("int1_core")
+
+    (array_x0, array_y0), (array_x1, array_y1) = array.bounding_box()
+    (slice_x0, slice_y0), (slice_x1, slice_y1) = slice_cell.bounding_box()
+    slice_height = slice_y1 - slice_y0
+    pins = ota_slice.PINS["ota_slice"]
+
+    # CAPACITOR ARRAY
+    core.add(gdstk.Reference(array, (0, 0)))
+
+    # SLICES
+    # Two slices a side, their port edges facing the array across a channel of Metal3 verticals.
+    channel_width = sum(width_of(net) + PITCH - TRACK for net in ROWS) + GAP
+    left_edge = array_x0 - GAP - channel_width
+    right_edge = array_x1 + GAP + channel_width
+    left = Channel(core, left_edge + 1.0, +1)
+    right = Channel(core, right_edge - 1.0, -1)
+    stack = [array_y1 - 2 * slice_height - GAP, array_y1 - slice_height]
+    places = [(0, left, 0), (1, left, 1), (2, right, 0), (3, right, 1)]
+    for index, channel, level in places:
+        y = stack[level] - slice_y0
+        if channel is left:
+            core.add(gdstk.Reference(slice_cell, (left_edge - slice_x1, y)))
+            edge = left_edge
+        else:
+            core.add(gdstk.Reference(slice_cell, (right_edge + slice_x1, y), rotation=3.141592653589793,
+                                     x_reflection=True))
+            edge = right_edge
+        for port in sorted(pins, key=lambda name: pins[name][0]):
+            pin_y, stub = pins[port]
+            channel.tap(net_of(index, port), edge, y + pin_y, stub)
+
+    # SLICE CHOP GATES
+    chop_pins = ota_slice.PINS["slice_chop"]
+    (chop_x0, chop_y0), (chop_x1, chop_y1) = chop_cell.bounding_box()
+    rows = Rows(max(array_y1, stack[1] + slice_height) + GAP)
+    chop_edge = (array_x0 + array_x1) / 2 - 6.0
+    chop_y = rows.top + GAP
+    core.add(gdstk.Reference(chop_cell, (chop_edge - chop_x1, chop_y - chop_y0)))
+    upper = Channel(core, chop_edge + 1.0, +1)
+    for port in sorted(chop_pins, key=lambda name: chop_pins[name][0]):
+        pin_y, stub = chop_pins[port]
+        upper.tap(port, chop_edge, chop_y - chop_y0 + pin_y, stub)
+
+    # DUMMY RING
+    # The dummies' plates join the core's vss below the array, away from the other pins.
+    layer, x0, y0, x1, y1 = cap_array.PINS["vss"]
+    column = left.column("vss")
+    box(core, METAL4, x0, -2.0 - POWER, x1, y1)
+    box(core, METAL4, column[0] - POWER / 2, -2.0 - POWER, x1, -2.0)
+    via(core, VIA3, column[0], -2.0 - POWER / 2, POWER, POWER)
+    column[1] = min(column[1], -2.0 - POWER)
+
+    # TOP CHANNEL
+    for channel in (left, right):
+        channel.close(rows)
+    for net, (x, low, high) in upper.columns.items():
+        half = width_of(net) / 2
+        box(core, METAL3, x - half, rows[net] - half, x + half, high)
+        via(core, VIA3, x, rows[net], width_of(net), width_of(net))
+        rows.reach(net, x - half, x + half)
+    rows.draw(core)
+
+    # ARRAY PORTS
+    # Labelled on a copy of each pin's shape in the top cell.
+    for net, (layer, x0, y0, x1, y1) in cap_array.PINS.items():
+        box(core, layer, x0, y0, x1, y1)
+        core.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=layer[0], texttype=TEXT))
+    return core
+
+
+if __name__ == "__main__":
+    library = gdstk.Library("int1_core", unit=1e-6, precision=1e-9)
+    build(library)
+    output = ROOT / "build" / "gds" / "int1_core.gds"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(output))
