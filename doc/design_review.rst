@@ -311,7 +311,8 @@ what was tried.
        worked, but the 20 ns ceiling stopped a conversion in phi2 and is not
        kept.
      - The stop screen of the power-down-start decks, with the release at
-       every corner and the six mismatch samples whole.
+       every corner and the six mismatch samples whole: 31 of 31 runs
+       completed with no latch flip on the decks of commit 81d31da.
    * - R21e
      - A late first code gives no figure, since the release deck ended 171
        cycles after the release.
@@ -345,7 +346,9 @@ what was tried.
        ch_next is high and converts -0.7 FS (``make channel``, outside CI),
        and the reset bench clears both integrators from their 0.9 FS swing
        (R21b).
-     - ``make channel`` at tt and slow_cold; reset at every corner.
+     - ``make channel`` at tt and slow_cold on the decks of commit 81d31da
+       (7714 and -7716 at tt, 7718 and -7718 at slow_cold, no latch flip);
+       reset at every corner.
    * - C4
      - The first OTA's phase margin was measured in phi2 only, although the
        feedback factor is higher and the load lower in phi1.

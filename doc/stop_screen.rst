@@ -36,9 +36,12 @@ that screen only the 24 decks of 40 us were run, and the six mismatch samples
 whole ran in the clean-clone CI run of the same commit, where a conversion at
 slow_cold, -0.7 FS stopped in phi2 with the 20 ns ceiling (design failures
 document, a 20 ns ceiling). The decks of commit 7ff308e differ from those of
-9699adc by the 5 ns ceiling, which also replaces the start-up guard; the
-screen was not rerun on them, and
-their record is the clean-clone CI run of that commit (README). Four screens before
+9699adc by the 5 ns ceiling, which also replaces the start-up guard. The
+screen of commit 81d31da runs those decks unchanged (81d31da changed only
+documents), with the release at every corner and the six mismatch samples
+whole, and all 31 runs completed. Since that screen the table also counts the
+latch flips outside the comparator's evaluation windows over each completed
+run's record, and none flipped. Four screens before
 them are not tabled, because they were ended early. The decks of commit
 2b7925d, with a 50 ns ceiling, ran all 24 decks of 40 us with no stop, but a
 whole conversion at slow_cold stopped (design failures document, a 50 ns
@@ -549,3 +552,110 @@ Power-down-start decks with the corners, commit 9699adc
    * - conversion
      - tt_t_cut_40u_vin_fs_0.857
      - completed (40.0 us)
+
+Screen of the final decks, commit 81d31da
+-----------------------------------------
+
+31 of 31 runs completed, 0 stopped.
+
+Latch flips outside the evaluation windows, from the first strobe to the end of each completed run's record: 0 of 31 runs flipped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - Result
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.043
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.117
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.238
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.356
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.479
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.562
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.681
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - fast_hot_t_cut_40u_vin_fs_0.857
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.043
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.117
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.238
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.356
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.479
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.562
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.681
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - slow_cold_t_cut_40u_vin_fs_0.857
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.043
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.117
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.238
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.356
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.479
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.562
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.681
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - tt_t_cut_40u_vin_fs_0.857
+     - completed (40.0 us), 0 latch flips
+   * - conversion
+     - tt_vin_fs_0.0
+     - completed (114.8 us), 0 latch flips
+   * - conversion
+     - tt_vin_fs_0.0_sample_1
+     - completed (114.8 us), 0 latch flips
+   * - conversion
+     - tt_vin_fs_0.0_sample_2
+     - completed (114.8 us), 0 latch flips
+   * - conversion
+     - tt_vin_fs_0.0_sample_3
+     - completed (114.8 us), 0 latch flips
+   * - conversion
+     - tt_vin_fs_0.0_sample_4
+     - completed (114.8 us), 0 latch flips
+   * - conversion
+     - tt_vin_fs_0.0_sample_5
+     - completed (114.8 us), 0 latch flips
+   * - conversion
+     - tt_vin_fs_0.0_sample_6
+     - completed (114.8 us), 0 latch flips

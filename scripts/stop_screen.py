@@ -13,6 +13,9 @@ ERROR = re.compile(r"^Error: (.*?)\s*$", re.MULTILINE)
 CUT = re.compile(r"^\.param\s+t_cut\s*=\s*(\S+)\s*$", re.MULTILINE)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import conversion_figures  # noqa: E402
+
 
 class ScreenError(ValueError):
     pass
@@ -96,7 +99,18 @@ def read_run(path):
     return judge(log, deck, record, bool(post_ok))
 
 
-def section(commit, label, results):
+def run_flips(path):
+    """Latch flips outside the evaluation windows over the whole latch record, cut decks included."""
+    summary = (path / "conversion_summary.txt").read_text()
+    vdd = re.search(r"^vdd\s+(\S+)\s*$", summary, re.MULTILINE)
+    if not vdd:
+        raise ScreenError("conversion summary holds no vdd")
+    rows = conversion_figures.read_latch((path / "latch.txt").read_text())
+    return conversion_figures.latch_flips(rows, float(vdd.group(1)))
+
+
+def section(commit, label, results, flips=None):
+    flips = flips or {}
     title = f"{label}, commit {commit}"
     stopped = sum(1 for _, _, (result, _) in results if result == "stopped")
     failed = sum(1 for _, _, (result, _) in results if result == "failed")
@@ -106,6 +120,12 @@ def section(commit, label, results):
         "",
         f"{len(results) - stopped - failed} of {len(results)} runs completed, {stopped} stopped"
         + (f", {failed} failed with another error." if failed else "."),
+    ]
+    if flips:
+        flipped = sum(1 for count in flips.values() if count)
+        lines += ["", f"Latch flips outside the evaluation windows, from the first strobe to the end of each"
+                  f" completed run's record: {flipped} of {len(flips)} runs flipped."]
+    lines += [
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -121,6 +141,8 @@ def section(commit, label, results):
             text = f"failed: ngspice reported '{time}'"
         else:
             text = f"completed ({time * 1e6:.1f} us)"
+            if name in flips:
+                text += f", {flips[name]} latch flips"
         lines += [f"   * - {bench}", f"     - {name}", f"     - {text}"]
     return "\n".join(lines) + "\n"
 
@@ -146,16 +168,19 @@ def main(argv=None):
         print(f"stop screen: no runs under {args.folder}", file=sys.stderr)
         return 1
     results = []
+    flips = {}
     for bench, name, path in found:
         try:
             results.append((bench, name, read_run(path)))
-        except (OSError, ScreenError) as error:
+            if results[-1][2][0] == "completed":
+                flips[name] = run_flips(path)
+        except (OSError, ScreenError, conversion_figures.SummaryError) as error:
             print(f"stop screen: {path}: {error}", file=sys.stderr)
             return 1
 
     doc = pathlib.Path(args.doc)
     document = doc.read_text() if doc.exists() else ""
-    doc.write_text(merge(document, args.commit, section(args.commit, args.label, results)))
+    doc.write_text(merge(document, args.commit, section(args.commit, args.label, results, flips)))
     stopped = sum(1 for _, _, (result, _) in results if result == "stopped")
     failed = sum(1 for _, _, (result, _) in results if result == "failed")
     print(f"stop screen: {len(results) - stopped - failed} of {len(results)} runs completed, {stopped} stopped, {failed} failed")

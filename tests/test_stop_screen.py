@@ -113,3 +113,10 @@ def test_runs_found_in_output_tree(tmp_path):
     assert stop_screen.runs(tmp_path) == [("conversion", "tt_t_cut_40u_vin_fs_0.1", run)]
     assert stop_screen.read_run(run) == ("completed", pytest.approx(4e-5))
     assert stop_screen.main([str(tmp_path / "none"), "--commit", "c", "--label", "x", "--doc", str(tmp_path / "d.rst")]) == 1
+
+
+def test_section_counts_latch_flips():
+    results = [("conversion", "tt_a", ("completed", 4e-5)), ("conversion", "tt_b", ("completed", 4e-5))]
+    section = stop_screen.section("abc1234", "Screen", results, {"tt_a": 0, "tt_b": 2})
+    assert "1 of 2 runs flipped" in section
+    assert "completed (40.0 us), 2 latch flips" in section

@@ -54,7 +54,7 @@ The loop and noise benches take vcmi and the slices' and ota2's bias from the bi
 
 The average currents at tt, 0 FS are 32.3 uA for the first integrator (48.2 uA with four slices on), 12.0 uA for the bias, second integrator and comparator, and 3.5 uA for the clock generator and drivers. The control logic runs as RTL in these decks, so its own supply current is not in the power figure.
 
-The channel-switch case converts +0.7 FS, switches the input while `ch_next` is high and converts -0.7 FS from the used converter (`make channel`, outside CI). It has not been run on this design, so its codes are not recorded.
+The channel-switch case converts +0.7 FS, switches the input while `ch_next` is high and converts -0.7 FS from the used converter (`make channel`, outside CI). Run on the schematic of commit 81d31da, it gave 7714 and -7716 at tt (errors 0.036 and 0.018 %FS) and 7718 and -7718 at slow_cold, with no latch flip. The stop screen of the same commit (stop screen document) ran 24 decks of 40 us at eight inputs at the three corners and the six mismatch samples whole, and all 31 runs completed with no latch flip.
 
 Known shortfalls of the swing: the first integrator's linear output range is about +-0.40 V differential at slow_cold against a design target of +-0.5 V, and the ideal loop needs +-0.18 V at 0.7 FS and +-0.25 V at 0.9 FS there. The second integrator stays linear to +-0.53 V at slow_cold, while the ideal loop's v2 reaches 0.61 V at 0.9 FS. The DC input sweep document and the crossed corners document were made on the design of commit 820339d, whose clock generator had three RC units and ran its phases through power-down and the control's wait. The sweep's 14 decks then ran to their end with every code within 0.045% FS from -0.9 to +0.9 FS at tt and slow_cold. Neither has been rerun on this design, apart from clockgen_phases at the crossed corners (crossed corners document).
 
