@@ -75,7 +75,8 @@ check: rtl $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) model/ideal_loop.py > /dev/null
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/int1_core.toml
 	signoff run $(CONFIG)
 
 clean:

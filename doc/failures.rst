@@ -37,6 +37,29 @@ phi1 noise 31% below kT/C
   Noiseless 1 kOhm source resistors in the noise bench hid the switch noise.
   The bench now uses noisy 50 Ohm sources.
 
+Layout of the first integrator's core
+-------------------------------------
+
+Outputs coupled to the tail bias
+  The first channel order put the slice outputs next to the vbtail line and
+  the inputs next to the outputs, so on coupled 18 fF into vbtail and op 15 fF
+  into gn. Driven alone, on then read 80 fF more than op, because the tail
+  current of every slice followed it. The twins now sit between quiet lines
+  (vdd, vss and a vss shield), in opposite order in the two channels, and the
+  outputs come first so that their stubs are short.
+
+Chop clock on one input
+  In the slice, inn ran 1.7 fF beside the chop line and inp not at all, so a
+  chop edge kicked one input only. Three twists of the input tracks now give
+  each input the same coupling to every neighbour within 0.07 fF.
+
+Balance bench biased at tt levels
+  The core balance bench first held the bias lines at fixed voltages read at
+  tt, which left the slices far from their operating point at slow_cold and
+  gave a 10% difference between gp and gn. The bench now makes the lines with
+  diodes at their nominal currents and the int1 decoupling, and searches
+  vctrl so that the held outputs take no current.
+
 Second integrator, summer and comparator
 ----------------------------------------
 

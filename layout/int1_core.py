@@ -23,8 +23,18 @@ SLICE_NETS = {
 }
 SHARED = {"inp": "gp", "inn": "gn", "outp": "op", "outn": "on"}
 
-ROWS = ["vss", "vdd", "gp", "gn", "op", "on", "vbtail", "vbn", "vbsc", "vbcn", "vbcp", "vctrl",
+# Twins sit side by side between two quiet lines (vdd, vss or a vss shield), and the right channel
+# takes them in the opposite order, so that the stubs, columns and rows of a twin pair add up equally.
+# The outputs come first, so their stubs pass the vbcp and vctrl stubs for a short length only, and the
+# shield keeps the inputs off vbtail, whose line carries the tail current of every slice.
+LEFT_ORDER = ["vdd", "op", "on", "vss", "gp", "gn", "vss_shield", "vbtail", "vbn", "vbsc", "vbcn", "vbcp",
+              "vctrl", "sl_en", "sl_en_b", "chsl", "chsl_b", "chop", "chop_b"]
+RIGHT_ORDER = ["vdd", "on", "op", "vss", "gn", "gp", "vss_shield", "vbtail", "vbn", "vbsc", "vbcn", "vbcp",
+               "vctrl", "sl_en_b", "sl_en", "chsl_b", "chsl"]
+
+ROWS = ["vdd", "op", "on", "vss", "gp", "gn", "vss_shield", "vbtail", "vbn", "vbsc", "vbcn", "vbcp", "vctrl",
         "sl_en", "sl_en_b", "chsl", "chsl_b", "chop", "chop_b"]
+SHIELDS = {"vss_shield": "vss"}
 
 
 def snap(value):
@@ -49,8 +59,12 @@ def via(cell, layer, x, y, width, height):
             box(cell, layer, left, bottom, left + VIA, bottom + VIA)
 
 
-def width_of(net):
-    return POWER if net in ("vdd", "vss") else TRACK
+def width_of(key):
+    return POWER if key in ("vdd", "vss") else TRACK
+
+
+def net_of_key(key):
+    return SHIELDS.get(key, key)
 
 
 def net_of(slice_index, port):
@@ -59,21 +73,23 @@ def net_of(slice_index, port):
 
 
 class Channel:
-    """Metal3 verticals beside a column of cells, each ending on its net's Metal4 row."""
+    """Metal3 verticals beside a column of cells, each ending on the highest Metal4 row of its net."""
 
-    def __init__(self, cell, x_start, direction):
+    def __init__(self, cell, x_start, direction, order=()):
         self.cell = cell
         self.x = x_start
         self.direction = direction
         self.columns = {}
+        for key in order:
+            self.column(key)
 
-    def column(self, net):
-        if net not in self.columns:
-            half = width_of(net) / 2
+    def column(self, key):
+        if key not in self.columns:
+            half = width_of(key) / 2
             centre = self.x + self.direction * half
             self.x = centre + self.direction * (half + PITCH - TRACK)
-            self.columns[net] = [centre, None, None]
-        return self.columns[net]
+            self.columns[key] = [centre, None, None]
+        return self.columns[key]
 
     def tap(self, net, edge_x, y, stub_width):
         column = self.column(net)
@@ -84,12 +100,19 @@ class Channel:
         column[2] = y + stub_width / 2 if column[2] is None else max(column[2], y + stub_width / 2)
 
     def close(self, rows):
-        for net, (x, low, high) in self.columns.items():
-            row_y = rows[net]
-            half = width_of(net) / 2
-            box(self.cell, METAL3, x - half, low, x + half, row_y + half)
-            via(self.cell, VIA3, x, row_y, width_of(net), width_of(net))
-            rows.reach(net, x - half, x + half)
+        # Supply and shield columns run the whole length of the channel, so every twin has them beside it.
+        bottom = min(low for key, (_, low, _) in self.columns.items() if low is not None and key != "vss")
+        for key, (x, low, high) in self.columns.items():
+            net = net_of_key(key)
+            reached = [row for row in rows if net_of_key(row) == net]
+            top = max(rows[row] for row in reached)
+            half = width_of(key) / 2
+            if net in ("vdd", "vss"):
+                low = bottom if low is None else min(low, bottom)
+            box(self.cell, METAL3, x - half, low, x + half, top + width_of(net) / 2)
+            for row in reached:
+                via(self.cell, VIA3, x, rows[row], 2 * half, width_of(row))
+                rows.reach(row, x - half, x + half)
 
 
 class Rows(dict):
@@ -98,22 +121,23 @@ class Rows(dict):
     def __init__(self, y_start):
         super().__init__()
         y = y_start
-        for net in ROWS:
-            half = width_of(net) / 2
-            self[net] = y + half
+        for key in ROWS:
+            half = width_of(key) / 2
+            self[key] = y + half
             y += 2 * half + PITCH - TRACK
         self.top = y
         self.spans = {}
 
-    def reach(self, net, x0, x1):
-        low, high = self.spans.get(net, (x0, x1))
-        self.spans[net] = (min(low, x0), max(high, x1))
+    def reach(self, key, x0, x1):
+        low, high = self.spans.get(key, (x0, x1))
+        self.spans[key] = (min(low, x0), max(high, x1))
 
     def draw(self, cell):
-        for net, (x0, x1) in self.spans.items():
-            half = width_of(net) / 2
-            box(cell, METAL4, x0, self[net] - half, x1, self[net] + half)
-            cell.add(gdstk.Label(net, (snap(x0 + 0.3), snap(self[net])), layer=METAL4[0], texttype=TEXT))
+        for key, (x0, x1) in self.spans.items():
+            half = width_of(key) / 2
+            box(cell, METAL4, x0, self[key] - half, x1, self[key] + half)
+            if key not in SHIELDS:
+                cell.add(gdstk.Label(key, (snap(x0 + 0.3), snap(self[key])), layer=METAL4[0], texttype=TEXT))
 
 
 def build(lib):
@@ -135,8 +159,8 @@ def build(lib):
     channel_width = sum(width_of(net) + PITCH - TRACK for net in ROWS) + GAP
     left_edge = array_x0 - GAP - channel_width
     right_edge = array_x1 + GAP + channel_width
-    left = Channel(core, left_edge + 1.0, +1)
-    right = Channel(core, right_edge - 1.0, -1)
+    left = Channel(core, left_edge + 1.0, +1, LEFT_ORDER)
+    right = Channel(core, right_edge - 1.0, -1, RIGHT_ORDER)
     stack = [array_y1 - 2 * slice_height - GAP, array_y1 - slice_height]
     places = [(0, left, 0), (1, left, 1), (2, right, 0), (3, right, 1)]
     for index, channel, level in places:

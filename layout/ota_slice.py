@@ -24,6 +24,9 @@ GRID = 0.005
 TRACK = 0.3  # Metal2 track and via pad width
 PORT = 0.5  # port stub width
 RAIL = 2.0
+OUT_TWISTS = (17.4, 33.4)
+SHIELD_TOP = 26.0
+IN_TWISTS = (17.3, 27.75, 33.3)
 
 # Port stubs of every cell by name, as (y of the stub centre, stub width). Each stub ends on the
 # cell's right edge, at x = SIZES[cell][0].
@@ -90,6 +93,28 @@ def m1h(cell, x0, x1, y, width=0.16):
 
 def m2(cell, x0, x1, y, width=TRACK):
     rect(cell, METAL2, x0, y - width / 2, x1, y + width / 2)
+
+
+def twist(cell, x0, x1, xt, low, high):
+    """Two tracks that swap rows at xt, the first starting on the low row.
+
+    The first jogs on Metal2 and the second drops to a Metal1 L under it, so keep Metal1 clear
+    for 0.75 um either side of xt.
+    """
+    m2(cell, x0, xt + TRACK / 2, low)
+    rect(cell, METAL2, xt - TRACK / 2, low, xt + TRACK / 2, high)
+    m2(cell, xt - TRACK / 2, x1, high)
+    m2(cell, x0, xt - 0.6, high)
+    via1(cell, xt - 0.6, high)
+    m1(cell, xt - 0.6, low - 0.08, high)
+    m1h(cell, xt - 0.68, xt + 0.6, low)
+    via1(cell, xt + 0.6, low)
+    m2(cell, xt + 0.6, x1, low)
+
+
+def lane(first, x, xt, low, high):
+    """Row of a twisted track at x, for the track that starts low (first) or high."""
+    return low if (x < xt) == first else high
 
 
 def strip(cell, device, index, y, via=True):
@@ -180,7 +205,8 @@ def vtap(cell, x, y0, y1, ptype, width=0.36):
 def port(cell, name, pins, y, x0, x1, width=PORT):
     """Metal2 track out to the cell's right edge at x1, widened to the stub and labelled there."""
     if width < RAIL:
-        m2(cell, x0 - TRACK / 2, x1 - 0.8, y)
+        if x0 < x1 - 0.8:
+            m2(cell, x0 - TRACK / 2, x1 - 0.8, y)
         x0 = x1 - 0.8
     m2(cell, x0, x1, y, width)
     cell.add(gdstk.Label(name, (snap(x1 - 0.3), snap(y)), layer=METAL2_TEXT[0],
@@ -214,12 +240,12 @@ def ota_slice_cell(lib):
     sink = mos(cell, "nmos", 2, 2, center - 12.05, 3.0, ng=10)
     for k in range(1, 10, 2):
         m1(cell, sink.s[k], 1.7, sink.sy[0] + 0.1)
+    sink_rows = (center, 5.45, 6.05)
     for k in (0, 4, 8):
-        strip(cell, sink, k, 5.45)
+        strip(cell, sink, k, lane(True, sink.s[k], *sink_rows))
     for k in (2, 6, 10):
-        strip(cell, sink, k, 6.05)
-    m2(cell, sink.s[0] - 0.15, sink.s[10] + 0.15, 5.45)
-    m2(cell, sink.s[0] - 0.15, sink.s[10] + 0.15, 6.05)
+        strip(cell, sink, k, lane(False, sink.s[k], *sink_rows))
+    twist(cell, sink.s[0] - 0.15, sink.s[10] + 0.15, *sink_rows)
     bar(cell, sink, 2.35, 2.65)
     rect(cell, POLY, sink.g[-1][1], 2.35, sink.x1 + 0.6, 2.65)
     poly_contact(cell, sink.x1 + 0.45, 2.5)
@@ -235,9 +261,9 @@ def ota_slice_cell(lib):
     casn2 = mos(cell, "nmos", 3, 1, mirror(center - 9.2) - 1.68, row)
 
     for k in (1, 3, 5):
-        strip(cell, cascode1, k, 5.45)
+        strip(cell, cascode1, k, lane(True, cascode1.s[k], *sink_rows))
     for k in (0, 2, 4):
-        strip(cell, cascode2, k, 6.05)
+        strip(cell, cascode2, k, lane(False, cascode2.s[k], *sink_rows))
     for device, x in ((cascode1, cascode1.x0 - 0.22), (cascode2, cascode2.x1 + 0.22)):
         bar(cell, device, 7.9, 8.2)
         rect(cell, POLY, min(x, device.g[0][0]), 7.9, max(x, device.g[-1][1]), 8.2)
@@ -245,6 +271,7 @@ def ota_slice_cell(lib):
         m1(cell, x, 6.65, 8.05)
         via1(cell, x, 6.65)
     vbsc_x = cascode1.x0 - 0.22
+    m2(cell, sink.s[0] - 0.15, vbsc_x, 6.65)  # covers both sink rows alike
 
     gate(cell, chop_left, 0, 7.85)
     gate(cell, chop_left, 1, 7.25)
@@ -269,7 +296,7 @@ def ota_slice_cell(lib):
 
     # Input pair in its own well
     pair = mos(cell, "pmos", 4, 0.5, center - 1.91, 12.9, ng=4)
-    inp_y, tail_y, inn_y = 17.25, 17.85, 18.45
+    tail_y, inp_y, inn_y = 17.1, 17.7, 18.3
     strip(cell, pair, 0, fold1_y)
     strip(cell, pair, 4, fold1_y)
     strip(cell, pair, 2, fold2_y)
@@ -281,7 +308,7 @@ def ota_slice_cell(lib):
     gate(cell, pair, 2, inn_y)
     for x in (pair.x0 - 0.71, mirror(pair.x0 - 0.71)):
         vtap(cell, x, pair.y0, pair.y1, False)
-        m1(cell, x, pair.y1 - 0.1, tail_y)
+        m1(cell, x, pair.y1 - 0.1, tail_y, 0.3)
         via1(cell, x, tail_y)
     rect(cell, NWELL, pair.x0 - 1.19, pair.y0 - 0.31, mirror(pair.x0 - 1.19), pair.y1 + 0.31)
 
@@ -297,7 +324,7 @@ def ota_slice_cell(lib):
     casp2 = mos(cell, "pmos", 5, 0.5, mirror(casn1.x0) - 1.18, row)
     lchop_left = mos(cell, "pmos", 2, 0.13, center - 1.62, row, ng=2)
     lchop_right = mos(cell, "pmos", 2, 0.13, center + 0.3, row, ng=2)
-    chop_y, chop_b_y = 19.05, 19.65
+    chop_y, chop_b_y = 18.9, 19.65
     gate(cell, lchop_left, 0, chop_y)
     gate(cell, lchop_left, 1, chop_b_y)
     gate(cell, lchop_right, 0, chop_b_y)
@@ -326,24 +353,44 @@ def ota_slice_cell(lib):
     rect(cell, METAL1, lchop_left.s[2] - 0.15, top2_y - 0.15, load.s[2] + 0.15, top2_y + 0.15)
     bar(cell, load, 29.15, 29.45)
     rect(cell, POLY, load.g[-1][1], 29.15, load.x1 + 0.65, 29.45)
-    poly_contact(cell, load.x1 + 0.5, 29.3)
-    gload_x = load.x1 + 0.5
+    gload_x, gload_y = load.x1 + 0.5, 28.6
+    poly_contact(cell, gload_x, 29.3, via=False)
+    m1(cell, gload_x, gload_y, 29.3)
+    via1(cell, gload_x, gload_y)
 
     # Pulls between the wells
     pull_a = mos(cell, "nmos", 0.3, 0.5, 16.45, 14.0, ng=2)
     pull_b = mos(cell, "nmos", 0.3, 0.5, 18.85, 14.0, ng=2)
     vss_y, enb_y = 13.3, 14.6
-    strip(cell, pull_a, 0, top1_y)
+    # The top1 strip steps left beside the pair's tap before it rises, which clears Metal1 for the
+    # input twist in the middle of the chop row.
+    top1_x, jog_y = 16.05, 16.9
+    m1(cell, pull_a.s[0], pull_a.sy[1] - 0.1, jog_y + 0.08)
+    m1h(cell, top1_x - 0.08, pull_a.s[0] + 0.08, jog_y)
+    m1(cell, top1_x, jog_y - 0.08, top1_y)
+    rect(cell, METAL1, load.s[4], top1_y - 0.15, top1_x + 0.08, top1_y + 0.15)
     strip(cell, pull_a, 2, casp1_y)
     strip(cell, pull_b, 0, casp2_y)
-    strip(cell, pull_b, 2, top2_y)
+    # The top2 strip steps left off the outp riser before it rises, since outn has nothing
+    # beside it.
+    top2_x, top2_jog_y = 19.6, 15.15
+    m1(cell, pull_b.s[2], pull_b.sy[1] - 0.1, top2_jog_y + 0.08)
+    m1h(cell, top2_x - 0.08, pull_b.s[2] + 0.08, top2_jog_y)
+    m1(cell, top2_x, top2_jog_y - 0.08, top2_y)
+    via1(cell, top2_x, top2_y)
     for device in (pull_a, pull_b):
         strip(cell, device, 1, vss_y)
         gate(cell, device, 0, enb_y)
         gate(cell, device, 1, enb_y)
 
+    # Output shields
+    # Both output risers get a vss line beside their outer side, rising from the sinks' own
+    # vss strips. The one by outp keeps the chop risers off it, the one by outn the tail.
+    for x in (sink.s[1], sink.s[9]):
+        m1(cell, x, sink.sy[1] - 0.1, SHIELD_TOP)
+
     # Chop risers
-    chop_x, chop_b_x = 22.7, 23.2
+    chop_x, chop_b_x = 22.95, 23.45
     chop_port_y, chop_b_port_y = 21.8, 22.8
     m1(cell, chop_x, 7.25, chop_port_y)
     m1(cell, chop_b_x, 7.85, chop_b_port_y)
@@ -411,7 +458,7 @@ def ota_slice_cell(lib):
     # beside it, which takes en too. Both strips then rise straight into the PMOS above.
     low, high = 18.75, 20.3
     en_high, enb_high = 19.65, 21.13
-    vbtail_y, vbcp_y, vctrl_y = 23.8, 24.8, 28.5
+    vbtail_y, vbcp_y, vctrl_y = 23.8, 24.8, 29.3
     gtn = mos(cell, "nmos", 0.5, 0.13, 24.0, low)
     gtp = mos(cell, "pmos", 0.5, 0.13, 24.0, high)
     gtoff = mos(cell, "pmos", 0.15, 1, 25.1, high)
@@ -434,7 +481,7 @@ def ota_slice_cell(lib):
     strip(cell, gcpp, 0, vbcp_y)
     strip(cell, gcpp, 1, gcp_y)
     strip(cell, glp, 0, vctrl_y)
-    strip(cell, glp, 1, 29.3)
+    strip(cell, glp, 1, gload_y)
     gate(cell, gtp, 0, enb_high, shift=0.3)
     gate(cell, gcpp, 0, enb_high, shift=-0.8)
     glp_x = gate(cell, glp, 0, glp.gy[1] + 0.15, via=False, shift=-0.8)
@@ -455,11 +502,12 @@ def ota_slice_cell(lib):
         via1(cell, enb_x, y)
 
     # Tracks
-    # Symmetric pairs share one x range, so both nodes of a pair carry the same wire.
+    # Symmetric pairs share one x range, so both nodes of a pair carry the same wire. The fold
+    # and chop rows reach past the outn riser as well, since they all cross the outp riser.
     m2(cell, casn1.s[1], pcasn.s[2], casn1_y)
     m2(cell, casn1.s[1], pcasn.s[2], casn2_y)
-    m2(cell, cascode1.s[0], pfold2.s[0], fold1_y)
-    m2(cell, cascode1.s[0], pfold2.s[0], fold2_y)
+    m2(cell, casn1.s[0] - 0.25, pfold2.s[0], fold1_y)
+    m2(cell, casn1.s[0] - 0.25, pfold2.s[0], fold2_y)
     m2(cell, sum(casn1.g[0]) / 2, gcnp.s[0], gcn_y)
     m2(cell, chop_left.g[1][0], chop_x, 7.25)
     m2(cell, chop_left.g[0][0], chop_b_x, 7.85)
@@ -470,23 +518,42 @@ def ota_slice_cell(lib):
     m2(cell, gsn.g[0][0], en_x, 3.85)
     m2(cell, sum(tail.g[0]) / 2, gtn.s[1], gtail_y)
     m2(cell, tail.s[1], ptail.s[1], tail_y)
-    m2(cell, lchop_left.g[0][0], chop_x, chop_y)
-    m2(cell, lchop_left.g[1][0], chop_b_x, chop_b_y)
+    m2(cell, mirror(chop_x), chop_x, chop_y)
+    m2(cell, mirror(chop_x), chop_b_x, chop_b_y)
     m2(cell, gtoff.g[0][0], en_x, en_high)
     m2(cell, gtp.g[0][0], enb_x, enb_high)
     m2(cell, casp1.s[1], casp2.s[0], casp1_y)
     m2(cell, casp1.s[1], casp2.s[0], casp2_y)
-    m2(cell, load.s[0], pull_b.s[2], top1_y)
-    m2(cell, load.s[0], pull_b.s[2], top2_y)
-    m2(cell, sum(casp1.g[0]) / 2, gcpp.s[1], gcp_y)
-    m2(cell, gload_x, glp.s[1], 29.3)
+    m2(cell, load.s[0], top2_x, top1_y)
+    m2(cell, load.s[0], top2_x, top2_y)
+    m2(cell, sum(casp1.g[0]) / 2, width - 1.1, gcp_y)  # under both outputs from end to end
+    m2(cell, casp1.s[0] - 0.3, width - 1.1, gload_y)  # over both outputs from end to end
+
+    # Inputs
+    # The tail row runs below the inputs and the chop and en rows above, each over its own
+    # stretch. The first twist halves the chop row, the second the tail row and the third the
+    # en row, so both inputs see each of them alike. The first twist drops its Metal1 L on the
+    # upper row, which evens out the pieces of Metal1 each input carries.
+    ends = [sum(pair.g[0]) / 2 - 0.15, *IN_TWISTS[:-1], width - 0.8]
+    ends[1:-1] = [(a + b) / 2 for a, b in zip(IN_TWISTS, IN_TWISTS[1:])]
+    rows = ((inn_y, inp_y), (inp_y, inn_y), (inp_y, inn_y))
+    for k, xt in enumerate(IN_TWISTS):
+        twist(cell, ends[k], ends[k + 1], xt, *rows[k])
+    port(cell, "inn", pins, inp_y - 0.1, width, width)
+    port(cell, "inp", pins, inn_y + 0.15, width, width)
 
     # Outputs
-    outn_y, outp_y = 26.5, 27.5
-    m1(cell, casp1.s[0], casp1.sy[1] - 0.1, outn_y)
-    m1(cell, casp2.s[1], casp2.sy[1] - 0.1, outp_y)
-    via1(cell, casp1.s[0], outn_y)
-    via1(cell, casp2.s[1], outp_y)
+    # Both outputs run between gcp below and gload above, and then between the vbcp and vctrl
+    # stubs. The first twist halves gcp and gload, the second the two stubs, so each output ends
+    # on the row it starts on and takes the Metal1 L of one twist.
+    low, high = 26.5, 27.5
+    ends = [casp1.s[0] - 0.15, sum(OUT_TWISTS) / 2, width - 0.8]
+    strip(cell, casp1, 0, high)
+    strip(cell, casp2, 1, high if OUT_TWISTS[0] < casp2.s[1] < OUT_TWISTS[1] else low)
+    for k, xt in enumerate(OUT_TWISTS):
+        twist(cell, ends[k], ends[k + 1], xt, low, high)
+    port(cell, "outp", pins, low, width, width)
+    port(cell, "outn", pins, high, width, width)
 
     # Rails
     vdd_y = 30.8
@@ -500,10 +567,9 @@ def ota_slice_cell(lib):
     # Ports
     for name, y, x in (
         ("vbn", 3.25, gsn.s[1]), ("en_b", 4.45, gsoff.g[0][0]), ("en", 5.45, en_x),
-        ("vbsc", 6.65, vbsc_x), ("vbcn", vbcn_y, gcnn.s[1]), ("inp", inp_y, pair.g[0][0]),
-        ("inn", inn_y, pair.g[1][0]), ("chop", chop_port_y, chop_x),
+        ("vbsc", 6.65, vbsc_x), ("vbcn", vbcn_y, gcnn.s[1]), ("chop", chop_port_y, chop_x),
         ("chop_b", chop_b_port_y, chop_b_x), ("vbtail", vbtail_y, gtp.s[0]),
-        ("vbcp", vbcp_y, gcpp.s[0]), ("outn", outn_y, casp1.s[0]), ("outp", outp_y, casp1.s[0]),
+        ("vbcp", vbcp_y, gcpp.s[0]),
         ("vctrl", vctrl_y, glp.s[0]),
     ):
         port(cell, name, pins, y, x, width)

@@ -1,4 +1,3 @@
-"""Kit PCells for the layout scripts, made one at a time through KLayout."""
 
 import hashlib
 import json
