@@ -53,6 +53,12 @@ Chop clock on one input
   chop edge kicked one input only. Three twists of the input tracks now give
   each input the same coupling to every neighbour within 0.07 fF.
 
+Chopped flicker counted after extraction
+  The noise estimate picked the slices' chopped devices (input pair, tail,
+  sinks, sink cascodes, loads) by their schematic names, which extraction
+  renumbers, so every slice flicker source counted as unchopped (25.19
+  against 24.90 uVrms at fast_hot). It now finds them by how they connect.
+
 Balance bench biased at tt levels
   The core balance bench first held the bias lines at fixed voltages read at
   tt, which left the slices far from their operating point at slow_cold and

@@ -176,6 +176,15 @@ def build(lib):
             pin_y, stub = pins[port]
             channel.tap(net_of(index, port), edge, y + pin_y, stub)
 
+        # A vss line between the input stubs and the chop stub, out past the input columns, so a chop
+        # edge couples to neither input. Without it inp, the nearer one, took 0.4 fF more chop charge.
+        shield_y = y + (max(pins["inp"][0], pins["inn"][0]) + pins["chop"][0]) / 2
+        vss_x = channel.columns["vss"][0]
+        far_x = max((channel.columns[net][0] for net in ("gp", "gn")), key=lambda x: x * channel.direction)
+        box(core, METAL2, edge + channel.direction * 0.3, shield_y - TRACK / 2,
+            far_x + channel.direction * 1.0, shield_y + TRACK / 2)
+        via(core, VIA2, vss_x, shield_y, POWER, TRACK)
+
     # SLICE CHOP GATES
     chop_pins = ota_slice.PINS["slice_chop"]
     (chop_x0, chop_y0), (chop_x1, chop_y1) = chop_cell.bounding_box()

@@ -17,6 +17,10 @@ CHOPPED_FLICKER = re.compile(
     r"\.nsg13_lv_[np]mos_flicker$"
 )
 FLICKER = re.compile(r"onoise_total_.*_flicker$")
+
+# An extracted core numbers its devices afresh and names the inner nets of most slices by place,
+# so there the chopped devices are found by how they connect.
+CHOP_GATES = {"chop", "chop_b", "chsl", "chsl_b"}
 LINE = re.compile(r"^(\S+)\s*=\s*(\S+)$")
 
 
@@ -62,12 +66,48 @@ def read_totals(path):
     return values
 
 
-def split_variance(values):
+def core_devices(netlist):
+    """(name, drain, gate, source, model) of every device of an int1_core subcircuit in a netlist."""
+    devices = []
+    inside = False
+    for line in netlist.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "int1_core"
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields[0][0] in "Xx" and len(fields) > 5 and "mos" in fields[5]:
+            devices.append((fields[0].lower(), fields[1], fields[2], fields[3], fields[5]))
+    return devices
+
+
+def extracted_chopped(netlist):
+    """Flicker source names of the slice devices ahead of the choppers: input pair, tail, sinks,
+    sink cascodes and load sources."""
+    devices = core_devices(netlist)
+    pmos = [d for d in devices if d[4].endswith("pmos")]
+    nmos = [d for d in devices if d[4].endswith("nmos")]
+    pair = [d for d in devices if d[2] in ("gp", "gn")]
+    cascodes = [d for d in nmos if d[2] == "vbsc"]
+    pair_nets = {net for d in pair for net in (d[1], d[3])}
+    tails = [d for d in pmos if "vdd" in (d[1], d[3]) and {d[1], d[3]} & pair_nets and d not in pair]
+    folds = {net for d in cascodes for net in (d[1], d[3])} & pair_nets
+    sink_nets = {net for d in cascodes for net in (d[1], d[3])} - folds
+    sinks = [d for d in nmos if "vss" in (d[1], d[3]) and {d[1], d[3]} & sink_nets]
+    chopper_nets = {net for d in pmos if d[2] in CHOP_GATES for net in (d[1], d[3])}
+    loads = [d for d in pmos if "vdd" in (d[1], d[3]) and {d[1], d[3]} & chopper_nets]
+    return {f"onoise_total_n.xcore.{d[0]}.n{d[4]}_flicker" for d in pair + tails + cascodes + sinks + loads}
+
+
+def split_variance(values, extracted=frozenset()):
     """Per-cycle variance without the chopped flicker, and the unchopped flicker, in V^2."""
-    chopped = sum(v for name, v in values.items() if CHOPPED_FLICKER.match(name))
-    unchopped = sum(
-        v for name, v in values.items() if FLICKER.match(name) and not CHOPPED_FLICKER.match(name)
-    )
+    def is_chopped(name):
+        return bool(CHOPPED_FLICKER.match(name)) or name in extracted
+
+    chopped = sum(v for name, v in values.items() if is_chopped(name))
+    unchopped = sum(v for name, v in values.items() if FLICKER.match(name) and not is_chopped(name))
     variance = values["onoise_total"] - chopped
     if variance <= 0:
         raise ValueError("chopped flicker exceeds the total")
@@ -78,12 +118,14 @@ def estimate(folder):
     """Figure (uV rms) and the unchopped flicker share of it (uV rms) from a run folder."""
     per_cycle = {}
     flicker = {}
+    cells = os.path.join(folder, "cells.spice")
+    extracted = extracted_chopped(open(cells).read()) if os.path.exists(cells) else set()
     for slices, count in SLICES.items():
         per_cycle[slices] = 0.0
         flicker[slices] = 0.0
         for phase in PHASES:
             values = read_totals(os.path.join(folder, f"noise_{phase}_{count}.txt"))
-            variance, unchopped = split_variance(values)
+            variance, unchopped = split_variance(values, extracted)
             per_cycle[slices] += variance
             flicker[slices] += unchopped
     figure = input_noise_uvrms(per_cycle["four"], per_cycle["one"])

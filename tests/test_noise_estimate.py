@@ -178,3 +178,10 @@ def test_phi1_noise_is_2kt_over_cs1(tmp_path):
     factor = (resistance[0] + excess * resistance[1] + resistance[2]) / sum(resistance)
     expected = 2 * kt / cs1 * factor
     assert measured == pytest.approx(expected, rel=0.05)
+
+
+def test_extracted_core_chopped_devices():
+    netlist = (ROOT / "tests" / "cases" / "extracted_core_excerpt.spice").read_text()
+    names = ne.extracted_chopped(netlist)
+    chopped = {f"onoise_total_n.xcore.x{index}" for index in (0, 1, 2, 3, 4, 5, 6, 8)}
+    assert {name.rsplit(".", 1)[0] for name in names} == chopped

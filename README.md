@@ -96,28 +96,52 @@ The first integrator has its own supply pin, so the slicing ratio is measured on
 
 The converter decks model the pins as the chip sees them: 1.5 pF of pad and ESD on vinp and vinn behind the multiplexer's 1 kOhm, 1 pF on clk, rst_n and pd, the clock from a 50 Ohm driver with 0.1 ns edges, and vrefp, vrefn and vcm from a 1 Ohm board buffer with 100 nF, through 0.3 Ohm and 1.5 nH of package and a 1 pF pad. On chip each of vrefp, vrefn and vcm has 9.6 pF of MIM to ground behind 16 Ohm of rppd, which damps the package's ring near 1.3 GHz. The on-chip reference droops by up to 6.2 mV after a DAC edge and is back within 0.12 mV of 0.5 V at the end of every phi2 (tt, +0.7 FS, first 20 us, converter deck run by hand on the design before the slices and comparator changes).
 
+## Layout
+
+The first integrator's core (`int1_core`: the four slices, the chop gates of slices 1 to 3, and Cs1 and Ci1 of both sides) is drawn by `layout/int1_core.py` with gdstk, from the kit's PCells made one at a time through KLayout (`make layout`, which writes build/gds/int1_core.gds). Every bench that holds the core simulates its extracted netlist (Magic, capacitance only). The rest of the converter stays schematic.
+
+![int1_core layout](doc/int1_core_layout.png)
+
+The capacitor array sits in the middle: 32 units of 8.12 um (0.1 pF), four for each side's Cs1 and twelve for each side's Ci1, in a common-centroid pattern whose positive and negative halves are mirror images, inside a ring of 28 dummies tied to vss. Its wiring runs in the channels between columns, never over or under a unit. Two slices sit on each side of the array, each with its input pair and load sources in ABBA and its folding sinks interdigitated, and its ports on one edge facing the array. Metal3 columns beside the slices and Metal4 rows above the array join the four slices. Each twin pair (gp and gn, op and on) runs between two quiet lines (vdd, vss or a vss shield), and the right-hand channel takes the twins in the opposite order, so their wiring adds up equally. The slices' own twin tracks are twisted so that each input and output sees the same capacitance to every neighbour net, the chop lines included.
+
+| Figure | Value |
+|---|---|
+| Size | AREA_W x AREA_H um (AREA um2) |
+| Transistors in the extracted netlist | 262 (166 in the schematic, which counts each m=5 sink and each two-finger device once) |
+| Wiring capacitance added to v1 (op plus cip, each side) | V1_F fF |
+| Wiring capacitance of the summing nodes (sp, sn) | SUM_F fF |
+| Wiring capacitance of the OTA inputs (gp, gn) | G_F fF |
+| Wiring capacitance of Cs1's top and bottom plates (tp, bp) | CS_F fF |
+
+The wiring figures are the sums of the extracted coupling capacitances on each net (`signoff extract signoff/int1_core.toml`), positive side first. Cs1's plates couple 17 fF to each other, in parallel with 0.4 pF.
+
+The core has its own configuration, signoff/int1_core.toml: the kit's KLayout DRC, LVS against circuits/int1_core.spice and circuits/ota_slice.spice, and one row of the project's own, `core_balance`. Its bench (benches/core_balance.spice) holds every port of the extracted core at its phi2 level, with the bias lines made by diodes at their nominal currents and vctrl searched so that the held outputs take no current, and reads the capacitance of each positive net and its negative twin at 1 MHz. The largest difference, against the pair's mean, must stay within 1%. The layout fault (tests/faults/slice3_wired_as_slice0.patch) wires slice 3 like slice 0, which LVS must catch.
+
 ## Repository
 
 | Path | Content |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block |
+| layout/ | gdstk scripts of the first integrator's core, its slices and its capacitor array |
 | rtl/ | control logic and its co-simulation wrapper |
 | benches/ | ngspice decks, the logic bench and shared bench fragments |
 | scripts/ | gm/ID tables, bench post-processing, logic flow |
 | model/ | cycle-level ideal loop, the kernel of the converter model |
 | flow/ | OpenROAD flow settings of the control logic |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | pytest tests of the project's own measurements and model |
-| doc/ | design review findings, design failures, DC input sweep, stop screen and crossed corners |
+| signoff/ | sign-off configurations (the converter and the drawn core), locked limits and the pending list |
+| tests/ | pytest tests of the project's own measurements and model, and the planted faults |
+| doc/ | design review findings, design failures, DC input sweep, stop screen, crossed corners and the layout picture |
 
 ## Building and checking
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 built with libvvp, the IHP SG13G2 PDK under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME`, Python 3, and `signoff`, the sign-off tool on the build machine. `make check` and `make sim` install the Python packages of requirements.txt (pytest) with pip on first use. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 built with libvvp, the IHP SG13G2 PDK under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with KLayout's Python module (the layout's PCells run under `PYTHON_EXE` if it is set, else python3), and `signoff`, the sign-off tool on the build machine. `make check`, `make sim` and `make layout` install the Python packages of requirements.txt (pytest, gdstk) with pip on first use. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
 | `make rtl` | builds the control logic for d_cosim |
 | `make gmid` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos |
+| `make layout` | draws the first integrator's core into build/gds/int1_core.gds |
+| `make layout-plot` | redraws doc/int1_core_layout.png from that GDS (the picture says it was generated so) |
 | `make ideal` | runs the ideal loop and prints its codes and swings |
 | `make sim` | one conversion at +0.7 FS at tt, printing the code and its error |
 | `make channel` | the channel-switch case at tt and slow_cold, outside CI |
@@ -125,8 +149,8 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 built wi
 | `make screen` | the stop screen, outside CI: 40 us of conversion (supply ramp, release and the first 37 cycles) at eight inputs at every corner, and the mismatch samples whole, tabled in the stop screen document |
 | `make crossed` | each block's shortest bench at six crossed corners, outside CI, recorded in the crossed corners document |
 | `make check` | all of the project's tests |
-| `make signoff` | the whole sign-off, `signoff run signoff/eupslice.toml` |
-| `bash .ci/run` | what CI runs: install, build, `make check`, the whole sign-off, and the pending list |
+| `make signoff` | the whole sign-off, `signoff run` on signoff/int1_core.toml and then signoff/eupslice.toml |
+| `bash .ci/run` | what CI runs: install, build (the layout included), `make check`, the sign-off of both configurations, and the pending list |
 
 The test command is `make check`.
 
