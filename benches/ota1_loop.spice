@@ -133,6 +133,7 @@ set num_threads=1
 let pm = vector(16)
 let gain = vector(16)
 let ugf = vector(16)
+let beta = vector(16)
 let case = 0
 
 * CASES
@@ -162,6 +163,14 @@ foreach mode -1 1
         let vin = v(gpc) - v(gn)
         let tv = -va/vb
         let aol = (va/vin)
+        * Feedback factor at 1 MHz, where the operating-point resistors are open and the OTA
+        * input capacitance is in the network
+        if $mode = -1
+          let feedback = abs(vin/vb)
+          let beta_at = -1
+          meas ac beta_at find feedback at=1e6
+          let beta[case] = beta_at
+        end
         set vplot = $curplot
 
         alterparam kv=0
@@ -220,6 +229,7 @@ while k < 16
   let k = k + 1
 end
 print pm ugf gain
+print beta
 print pm_one_deg pm_four_deg gain_one_db gain_four_db cm_pm_deg reset_residue_uv
 .endc
 .end

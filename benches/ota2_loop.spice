@@ -133,6 +133,8 @@ let ota_in2 = ac2.v(sum_n) - ac2.v(sum_p)
 let ota_out2 = ac2.v(outp) - ac2.v(outn)
 let ota_io2 = ac2.vprobe_n#branch - ac2.vprobe_p#branch
 let ota_gain = db((ota_out1 * ota_io2 - ota_io1 * ota_out2) / (ota_in1 * ota_io2 - ota_in2 * ota_io1))
+* Feedback factor in phi2 at 1 MHz, from the network side of the probe to the OTA input
+let feedback_dm2 = abs(ota_in1 / dm2_v)
 
 * MARGINS
 * Failed measurements leave these start values, which fail the figures.
@@ -153,6 +155,7 @@ let at_cm2 = -360
 let at_dm1 = -360
 let at_cm1 = -360
 let low_gain = -999
+let beta_phi2 = -1
 meas ac ugf_dm2 when mag_dm2=0 fall=last
 meas ac ugf_cm2 when mag_cm2=0 fall=last
 meas ac ugf_dm1 when mag_dm1=0 fall=last
@@ -162,6 +165,7 @@ meas ac at_cm2 find phase_cm2 at=ugf_cm2
 meas ac at_dm1 find phase_dm1 at=ugf_dm1
 meas ac at_cm1 find phase_cm1 at=ugf_cm1
 meas ac low_gain find ota_gain at=10
+meas ac beta_phi2 find feedback_dm2 at=1e6
 let pm_phi2 = 180 + at_dm2
 let pm_phi1 = 180 + at_dm1
 let cm_phi2 = 180 + at_cm2
@@ -180,5 +184,6 @@ echo ugf_phi1_mhz = $&ugf_phi1_mhz
 echo pm_deg = $&pm_deg
 echo cm_pm_deg = $&cm_pm_deg
 echo gain_db = $&gain_db
+echo beta_phi2 = $&beta_phi2
 .endc
 .end
