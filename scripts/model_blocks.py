@@ -293,14 +293,15 @@ def second_ota(output, cs2, ci2):
     }
 
 
-def noise_variances(folder):
+def noise_variances(folder, netlist_path):
     """Per-cycle variance across Cs1 in each phase, four and one slice, in V^2."""
+    chopped = noise_estimate.extracted_chopped(pathlib.Path(netlist_path).read_text())
     variances = {}
     for label, count in noise_estimate.SLICES.items():
         variances[label] = {}
         for phase in noise_estimate.PHASES:
             totals = noise_estimate.read_totals(folder / f"noise_{phase}_{count}.txt")
-            variances[label][phase], _ = noise_estimate.split_variance(totals)
+            variances[label][phase], _ = noise_estimate.split_variance(totals, chopped)
     return variances
 
 
@@ -338,7 +339,7 @@ def block_parameters(header_path=None, netlist_path=None, directory=None):
 
     capacitance_values = loop_capacitors(header_path, netlist_path, work / "capacitors")
     cs1, ci1, cs2, ci2 = (sum(capacitance_values[name]) / 2 for name in ("cs1", "ci1", "cs2", "ci2"))
-    variances = noise_variances(work / "noise")
+    variances = noise_variances(work / "noise", netlist_path)
     four, one = (sum(variances[label].values()) for label in ("four", "one"))
     parameters = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
