@@ -321,6 +321,12 @@ what was tried.
        release as its hard end, so a code between 120 and 121 us is measured
        and fails its row.
      - conversion at every corner.
+   * - R22
+     - The drawn core moves every DC code up by 8 to 16 codes, and the
+       model has no term for it.
+     - medium
+     - None yet. The 0.2% FS row holds, the model's agreement row is missed.
+     - conversion at every corner.
    * - C1
      - The PMOS load sources of each slice sit outside the folding-node
        chopper, so their mismatch and flicker noise reach the code unchopped.

@@ -18,43 +18,43 @@ The first integrator is sliced into four identical folded-cascode OTAs on one ca
 
 ## Results
 
-Every figure below comes from the schematic (junction areas and estimated wire loads, no layout yet), simulated in ngspice with the kit's models by `signoff run` at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C), in the clean-clone CI run of commit 7ff308e. Each is the worst over the corners and conditions that its row names. Every conversion run starts in power-down, releases `pd` about 2 us after the supply ramp and converts once, so the release rows take their figures from the conversion runs at 0 and ±0.7 FS. The converter decks run gear at reltol 1e-3 with trtol held at 7 and a 5 ns step ceiling. Their clock source adds a breakpoint 0.3 ns before each rising edge and sixteen from 1.1 to 4.85 ns after each falling edge, from the first strobe on, which hold the solver's steps under about 0.13 ns while the comparator decides. The behavioural model is not built yet, so its rows have no figure.
+Every figure below comes from ngspice with the kit's models, run by `signoff run` at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C), in the clean-clone CI run of commit 90fafe6 (`bash .ci/run` with an empty HOME, 2,009 s on 8 cores). The first integrator's core (`int1_core`) is simulated as its extracted layout (capacitance only) in every bench that holds it, so the first-OTA, noise, conversion and reset figures include its wiring; the other blocks are schematics with junction areas and estimated wire loads. The SNDR row comes from the behavioural model, fed by block runs at the same corner. The conversion bench does not print the model's code yet, so the agreement row compares each code of that run with the code that model/converter_model.py gives at the same input from the parameters that the same run's model bench derived at that corner, computed after the run. Each figure is the worst over the corners and conditions that its row names. Every conversion run starts in power-down, releases `pd` about 2 us after the supply ramp and converts once, so the release rows take their figures from the conversion runs at 0 and ±0.7 FS. The converter decks run gear at reltol 1e-3 with trtol held at 7 and a 5 ns step ceiling. Their clock source adds a breakpoint 0.3 ns before each rising edge and sixteen from 1.1 to 4.85 ns after each falling edge, from the first strobe on, which hold the solver's steps under about 0.13 ns while the comparator decides.
 
-| Row | Limit | Figure | Where | Bench |
-|---|---|---|---|---|
-| First OTA phase margin, one slice | >= 60 deg | 85.1 deg | fast_hot, 85 C | ota1_loop |
-| First OTA phase margin, four slices | >= 60 deg | 73.0 deg | fast_hot, 85 C | ota1_loop |
-| First OTA DC gain, one slice | >= 54 dB | 58.1 dB | fast_hot, 85 C | ota1_loop |
-| First OTA DC gain, four slices | >= 54 dB | 61.8 dB | fast_hot, 85 C | ota1_loop |
-| First integrator CM loop phase margin | >= 45 deg | 85.6 deg | slow_cold, -20 C | ota1_loop |
-| Second OTA phase margin | >= 60 deg | 82.0 deg | fast_hot | ota2_loop |
-| Second integrator CM loop phase margin | >= 45 deg | 82.1 deg | slow_cold | ota2_loop |
-| DC code error at 0 and +-0.7 FS | <= 0.2 %FS | 0.0363 %FS | tt, +0.7 FS | conversion |
-| DC code error at 0 FS, six mismatch samples | <= 0.2 %FS | 0.0544 %FS | tt, 0 FS, sample 2 | conversion |
-| Average supply power, typical | <= 450 uW | 57.3 uW | tt, 0 FS | conversion |
-| First-integrator current ratio with slicing | <= 0.70 | 0.669 | fast_hot, 0 FS | conversion |
-| Bias within 1% after power-down release | <= 20 us | 1.32 us | slow_cold, -0.7 FS | conversion |
-| First code after power-down release | <= 120 us | 111.85 us | every run | conversion |
-| Error of that first code | <= 0.2 %FS | 0.0363 %FS | tt, +0.7 FS | conversion |
-| Bias within 1% after a 10 us supply ramp | <= 20 us | 9.71 us | slow_cold | supply_ramp |
-| Input-referred noise at 85 C (estimate from .noise) | <= 40 uVrms | 27.9 uVrms | fast_hot, 85 C | noise |
-| v1 200 ns into cycle 2 after a reset from 0.9 FS swings (project row) | <= 1 mV | 0.222 mV | tt | reset |
-| v2 at the same point (project row) | <= 1 mV | 0.00025 mV | fast_hot | reset |
-| SNDR at -6 dBFS, 1 kHz (model) | >= 66 dB | not built |  | model |
-| Model against transistors, DC codes | <= 0.1 %FS | not built |  | conversion |
-| Control logic bench failures | 0 | 0 |  | logic |
-| Unknown logic outputs after reset | 0 | 0 |  | logic |
-| Routed logic setup slack, slow and fast, 5% derate | >= 0 ns | 198 ns |  | logic_flow |
-| Routed logic hold slack, slow and fast, 5% derate | >= 0 ns | 0.133 ns |  | logic_flow |
-| Routed logic violations | 0 | 0 |  | logic_flow |
+| Row | Limit | Figure | Where | Bench | From |
+|---|---|---|---|---|---|
+| First OTA phase margin, one slice | >= 60 deg | 86.3 deg | fast_hot, 85 C | ota1_loop | extracted core |
+| First OTA phase margin, four slices | >= 60 deg | 76.0 deg | fast_hot, 85 C | ota1_loop | extracted core |
+| First OTA DC gain, one slice | >= 54 dB | 58.7 dB | fast_hot, 85 C | ota1_loop | extracted core |
+| First OTA DC gain, four slices | >= 54 dB | 61.9 dB | fast_hot, 85 C | ota1_loop | extracted core |
+| First integrator CM loop phase margin | >= 45 deg | 89.2 deg | slow_cold, -20 C | ota1_loop | extracted core |
+| Second OTA phase margin | >= 60 deg | 82.0 deg | fast_hot | ota2_loop | schematic |
+| Second integrator CM loop phase margin | >= 45 deg | 82.1 deg | slow_cold | ota2_loop | schematic |
+| DC code error at 0 and +-0.7 FS | <= 0.2 %FS | 0.145 %FS | fast_hot, +0.7 FS | conversion | extracted core |
+| DC code error at 0 FS, six mismatch samples | <= 0.2 %FS | 0.127 %FS | tt, 0 FS, sample 1 | conversion | extracted core |
+| Average supply power, typical | <= 450 uW | 57.6 uW | tt, 0 FS | conversion | extracted core |
+| First-integrator current ratio with slicing | <= 0.70 | 0.670 | fast_hot, 0 FS | conversion | extracted core |
+| Bias within 1% after power-down release | <= 20 us | 1.32 us | slow_cold, -0.7 FS | conversion | extracted core |
+| First code after power-down release | <= 120 us | 111.85 us | every run | conversion | extracted core |
+| Error of that first code | <= 0.2 %FS | 0.145 %FS | fast_hot, +0.7 FS | conversion | extracted core |
+| Bias within 1% after a 10 us supply ramp | <= 20 us | 9.71 us | slow_cold | supply_ramp | schematic |
+| Input-referred noise at 85 C (estimate from .noise) | <= 40 uVrms | 24.9 uVrms | slow_cold, 85 C | noise | extracted core |
+| v1 200 ns into cycle 2 after a reset from 0.9 FS swings (project row) | <= 1 mV | 0.517 mV | fast_hot | reset | extracted core |
+| v2 at the same point (project row) | <= 1 mV | 0.00006 mV | fast_hot | reset | extracted core |
+| SNDR at -6 dBFS, 1 kHz (model) | >= 66 dB (stretch 70 dB) | 72.8 dB | fast_hot | model | model |
+| Model against transistors, DC codes | <= 0.1 %FS | 0.145 %FS, missed | fast_hot, +0.7 FS | conversion, model | model and extracted core |
+| Control logic bench failures | 0 | 0 |  | logic | RTL |
+| Unknown logic outputs after reset | 0 | 0 |  | logic | RTL |
+| Routed logic setup slack, slow and fast, 5% derate | >= 0 ns | 198 ns |  | logic_flow | routed logic |
+| Routed logic hold slack, slow and fast, 5% derate | >= 0 ns | 0.133 ns |  | logic_flow | routed logic |
+| Routed logic violations | 0 | 0 |  | logic_flow | routed logic |
 
-The codes against the ideal 7718, -7718 and 0 are 7714, -7716 and 0 at tt; 7718, -7718 and 0 at slow_cold; 7714, -7714 and 0 at fast_hot (+0.7, -0.7 and 0 FS). Every converter run of that CI completed with no latch flip and no error in its log. The reset rows are the project's own, outside the locked limits. The reset bench starts from v1 and v2 at the ideal loop's largest swings at 0.9 FS (250 and 611 mV) with slices 1 to 3 off and runs the two reset cycles with the clock generator, the bias and the logic's drivers.
+The codes against the ideal 7718, -7718 and 0 are 7732, -7708 and 10 at tt; 7728, -7710 and 8 at slow_cold; 7734, -7704 and 12 at fast_hot (+0.7, -0.7 and 0 FS), and 10 to 14 in the six mismatch samples. With the drawn core every code sits above the ideal, by 8 to 16 codes (0.36 to 0.73 mV at the input). The schematic core gave 7714, -7716 and 0 at tt (clean-clone CI run of commit 7ff308e, before the core was drawn). In the extracted netlist gp and gn each couple more to chop than to chop_b, by 0.84 and 0.90 fF, and the chopper can turn unequal chop coupling into an offset, but no run has isolated that mechanism. The model has no term for this offset and gives the ideal codes at every corner, so the agreement row is missed, by 0.145 %FS at worst (16 codes at fast_hot, +0.7 FS) and by 0.127 %FS at tt (14 codes at +0.7 FS). Every converter run of that CI completed with no latch flip and no error in its log. The reset rows are the project's own, outside the locked limits. The reset bench starts from v1 and v2 at the ideal loop's largest swings at 0.9 FS (250 and 611 mV) with slices 1 to 3 off and runs the two reset cycles with the clock generator, the bias and the logic's drivers.
 
 The loop and noise benches take vcmi and the slices' and ota2's bias from the bias block, and ota1_loop runs both chop states. The noise figure is the per-cycle variance across Cs1 in each phase's frozen configuration, weighted by the squared CoI weights of the four-slice and one-slice cycles. The slices' flicker noise is chopped to fs/2 and left out. What the choppers leave unchopped (cascodes and bias) is counted.
 
-The average currents at tt, 0 FS are 32.3 uA for the first integrator (48.2 uA with four slices on), 12.0 uA for the bias, second integrator and comparator, and 3.5 uA for the clock generator and drivers. The control logic runs as RTL in these decks, so its own supply current is not in the power figure.
+The average currents at tt, 0 FS are 32.3 uA for the first integrator (48.2 uA with four slices on), 12.0 uA for the bias, second integrator and comparator, and 3.8 uA for the clock generator and drivers (the same CI run). The control logic runs as RTL in these decks, so its own supply current is not in the power figure.
 
-The channel-switch case converts +0.7 FS, switches the input while `ch_next` is high and converts -0.7 FS from the used converter (`make channel`, outside CI). Run on the schematic of commit 81d31da, it gave 7714 and -7716 at tt (errors 0.036 and 0.018 %FS) and 7718 and -7718 at slow_cold, with no latch flip. The stop screen of the same commit (stop screen document) ran 24 decks of 40 us at eight inputs at the three corners and the six mismatch samples whole, and all 31 runs completed with no latch flip.
+The channel-switch case converts +0.7 FS, switches the input while `ch_next` is high and converts -0.7 FS from the used converter (`make channel`, outside CI). Run on the schematic of commit 81d31da (before the layout), it gave 7714 and -7716 at tt (errors 0.036 and 0.018 %FS) and 7718 and -7718 at slow_cold, with no latch flip. The stop screen of the same commit (stop screen document) ran 24 decks of 40 us at eight inputs at the three corners and the six mismatch samples whole, and all 31 runs completed with no latch flip.
 
 Known shortfalls of the swing: the first integrator's linear output range is about +-0.40 V differential at slow_cold against a design target of +-0.5 V, and the ideal loop needs +-0.18 V at 0.7 FS and +-0.25 V at 0.9 FS there. The second integrator stays linear to +-0.53 V at slow_cold, while the ideal loop's v2 reaches 0.61 V at 0.9 FS. The DC input sweep document and the crossed corners document were made on the design of commit 820339d, whose clock generator had three RC units and ran its phases through power-down and the control's wait. The sweep's 14 decks then ran to their end with every code within 0.045% FS from -0.9 to +0.9 FS at tt and slow_cold. Neither has been rerun on this design, apart from clockgen_phases at the crossed corners (crossed corners document).
 
@@ -96,6 +96,10 @@ The first integrator has its own supply pin, so the slicing ratio is measured on
 
 The converter decks model the pins as the chip sees them: 1.5 pF of pad and ESD on vinp and vinn behind the multiplexer's 1 kOhm, 1 pF on clk, rst_n and pd, the clock from a 50 Ohm driver with 0.1 ns edges, and vrefp, vrefn and vcm from a 1 Ohm board buffer with 100 nF, through 0.3 Ohm and 1.5 nH of package and a 1 pF pad. On chip each of vrefp, vrefn and vcm has 9.6 pF of MIM to ground behind 16 Ohm of rppd, which damps the package's ring near 1.3 GHz. The on-chip reference droops by up to 6.2 mV after a DAC edge and is back within 0.12 mV of 0.5 V at the end of every phi2 (tt, +0.7 FS, first 20 us, converter deck run by hand on the design before the slices and comparator changes).
 
+## Model
+
+model/converter_model.py runs the loop cycle by cycle on top of the ideal loop (model/ideal_loop.py): finite-gain integrators with the summing-node parasitic, with four slices for cycles 2 to 75 and one slice for cycles 76 to 149, linear settling over half a clock period from each loop's crossover, the capacitor ratios with the capacitors in parallel (the extracted core's for Cs1 and Ci1), the comparator's trip point, and the first integrator's thermal noise per phase as seeded random draws. scripts/model_blocks.py makes its block runs at the corner through the corner's header and netlist (ota1_loop, ota2_loop, noise, comparator_decide and one cap_cmim unit) and derives every parameter from them. The model bench converts a -6 dBFS sine at 998.53 Hz (409 cycles in 4,096 codes at 10 kS/s, the input moving during each conversion) and computes the SNDR over the band up to half the code rate with a rectangular window on the coherent record, noise seed 20240. It gives 73.2 dB at tt, 73.3 dB at slow_cold and 72.8 dB at fast_hot (clean-clone CI run of commit 90fafe6) against 75.0 dB for the ideal loop. No block bench gives a slew rate yet, so the model settles linearly. Its DC codes at 0 and ±0.7 FS are the ideal 0 and ±7718 at every corner, with the parameters of that run and with its own tt parameter case (tests/cases/model_parameters_tt.json), so it has no term for the drawn core's offset and misses the agreement row (Results).
+
 ## Layout
 
 The first integrator's core (`int1_core`: the four slices, the chop gates of slices 1 to 3, and Cs1 and Ci1 of both sides) is drawn by `layout/int1_core.py` with gdstk, from the kit's PCells made one at a time through KLayout (`make layout`, which writes build/gds/int1_core.gds). Every bench that holds the core simulates its extracted netlist (Magic, capacitance only). The rest of the converter stays schematic.
@@ -106,16 +110,16 @@ The capacitor array sits in the middle: 32 units of 8.12 um (0.1 pF), four for e
 
 | Figure | Value |
 |---|---|
-| Size | AREA_W x AREA_H um (AREA um2) |
-| Transistors in the extracted netlist | 262 (166 in the schematic, which counts each m=5 sink and each two-finger device once) |
-| Wiring capacitance added to v1 (op plus cip, each side) | V1_F fF |
-| Wiring capacitance of the summing nodes (sp, sn) | SUM_F fF |
-| Wiring capacitance of the OTA inputs (gp, gn) | G_F fF |
-| Wiring capacitance of Cs1's top and bottom plates (tp, bp) | CS_F fF |
+| Size | 237.9 x 162.4 um (38,632 um2) |
+| Transistors in the extracted netlist | 262 (182 instances in the schematic, 16 of them with m=5; LVS matches 214 devices after merging parallel ones) |
+| Wiring capacitance added to v1 (op plus cip, each side) | 182.8 and 181.7 fF |
+| Wiring capacitance of the summing nodes (sp, sn) | 81.5 and 81.7 fF |
+| Wiring capacitance of the OTA inputs (gp, gn) | 98.8 and 99.0 fF |
+| Wiring capacitance of Cs1's top and bottom plates (tp, bp) | 52.3 and 61.1 fF (tn, bn: 52.8 and 60.9 fF) |
 
-The wiring figures are the sums of the extracted coupling capacitances on each net (`signoff extract signoff/int1_core.toml`), positive side first. Cs1's plates couple 17 fF to each other, in parallel with 0.4 pF.
+The size and the wiring figures come from the core's sign-off in the clean-clone CI run of commit 90fafe6. Each wiring figure is the sum of the extracted coupling capacitances on that net in the netlist that the sign-off extracted, positive side first, and op and on couple 33.5 fF to each other. In that run the core's configuration ended in SIGNOFF PASS: zero DRC errors, LVS match, core_balance 0.85% at fast_hot (op against on; gp against gn 0.05%), and the layout fault caught. Cs1's plates couple 17 fF to each other, in parallel with 0.4 pF.
 
-The core has its own configuration, signoff/int1_core.toml: the kit's KLayout DRC, LVS against circuits/int1_core.spice and circuits/ota_slice.spice, and one row of the project's own, `core_balance`. Its bench (benches/core_balance.spice) holds every port of the extracted core at its phi2 level, with the bias lines made by diodes at their nominal currents and vctrl searched so that the held outputs take no current, and reads the capacitance of each positive net and its negative twin at 1 MHz. The largest difference, against the pair's mean, must stay within 1%. The layout fault (tests/faults/slice3_wired_as_slice0.patch) wires slice 3 like slice 0, which LVS must catch.
+The core has its own configuration, signoff/int1_core.toml: the kit's KLayout DRC, LVS against circuits/int1_core.spice and circuits/ota_slice.spice, and one row of the project's own, `core_balance`. Its bench (benches/core_balance.spice) holds every port of the extracted core at its phi2 level, with the bias lines made by diodes at their nominal currents and vctrl searched so that the held outputs take no current, and reads the capacitance of each positive net and its negative twin at 1 MHz. The largest difference, against the pair's mean, must stay within 1%. The layout fault (tests/faults/slice3_wired_as_slice0.patch) wires slice 3 like slice 0, which LVS must catch. A vss line runs between each slice's input stubs and its chop stub, because the nearer input otherwise took more chop charge.
 
 ## Repository
 
@@ -126,7 +130,7 @@ The core has its own configuration, signoff/int1_core.toml: the kit's KLayout DR
 | rtl/ | control logic and its co-simulation wrapper |
 | benches/ | ngspice decks, the logic bench and shared bench fragments |
 | scripts/ | gm/ID tables, bench post-processing, logic flow |
-| model/ | cycle-level ideal loop, the kernel of the converter model |
+| model/ | cycle-level ideal loop and the converter model |
 | flow/ | OpenROAD flow settings of the control logic |
 | signoff/ | sign-off configurations (the converter and the drawn core), locked limits and the pending list |
 | tests/ | pytest tests of the project's own measurements and model, and the planted faults |
@@ -171,4 +175,4 @@ The clock source's corners and the 5 ns ceiling hold the cost above the budget. 
 
 ## Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. At this stage that is the behavioural model and its SNDR and agreement rows, the common-centroid layout of `int1_core` with its extraction, the planted faults, the datasheet, and the cost budget of the conversion runs (run times above). Of the review findings, R17's logic power, R20 (the summing nodes below ground at the start of phi2, to be shown with the overload record), R21c (the model's block runs) and R21's iteration budgets are open, R21a is not met for a 2-core machine, and R18 is open for a decision that ends after the clock source's corners and for a comparator that is safe without them. No converter run has been made at the crossed corners, and the DC input sweep has not been rerun on this design.
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints. At this stage that is the model's agreement with the transistors on the DC codes, which the built parts miss (Results), the planted fault that moves the model's SNDR, the datasheet, and the cost budget of the conversion runs (run times above). Of the review findings, R17's logic power, R20 (the summing nodes below ground at the start of phi2, to be shown with the overload record), R21c (the model's block runs), R22 (the drawn core's offset) and R21's iteration budgets are open, R21a is not met for a 2-core machine, and R18 is open for a decision that ends after the clock source's corners and for a comparator that is safe without them. No converter run has been made at the crossed corners, and the DC input sweep has not been rerun on this design.
