@@ -56,7 +56,7 @@ The average currents at tt, 0 FS are 32.3 uA for the first integrator (48.2 uA w
 
 The channel-switch case converts +0.7 FS, switches the input while `ch_next` is high and converts -0.7 FS from the used converter (`make channel`, outside CI). Run on the schematic of commit 81d31da (before the layout), it gave 7714 and -7716 at tt (errors 0.036 and 0.018 %FS) and 7718 and -7718 at slow_cold, with no latch flip. The stop screen of the same commit (stop screen document) ran 24 decks of 40 us at eight inputs at the three corners and the six mismatch samples whole, and all 31 runs completed with no latch flip.
 
-Known shortfalls of the swing: the first integrator's linear output range is about +-0.40 V differential at slow_cold against a design target of +-0.5 V, and the ideal loop needs +-0.18 V at 0.7 FS and +-0.25 V at 0.9 FS there. The second integrator stays linear to +-0.53 V at slow_cold, while the ideal loop's v2 reaches 0.61 V at 0.9 FS. The DC input sweep document and the crossed corners document were made on the design of commit 820339d, whose clock generator had three RC units and ran its phases through power-down and the control's wait. The sweep's 14 decks then ran to their end with every code within 0.045% FS from -0.9 to +0.9 FS at tt and slow_cold. Neither has been rerun on this design, apart from clockgen_phases at the crossed corners (crossed corners document).
+Known shortfalls of the swing: the first integrator's linear output range is about +-0.40 V differential at slow_cold against a design target of +-0.5 V, and the ideal loop needs +-0.18 V at 0.7 FS and +-0.25 V at 0.9 FS there. The second integrator stays linear to +-0.53 V at slow_cold, while the ideal loop's v2 reaches 0.61 V at 0.9 FS. These linear ranges are schematic figures written into this document with commit de5dcf4. No bench of the project prints them, and they have not been measured with the extracted core. The DC input sweep document and the crossed corners document were made on the design of commit 820339d, whose clock generator had three RC units and ran its phases through power-down and the control's wait. The sweep's 14 decks then ran to their end with every code within 0.045% FS from -0.9 to +0.9 FS at tt and slow_cold. Neither has been rerun on this design, apart from clockgen_phases at the crossed corners (crossed corners document).
 
 ## Operation
 
@@ -66,9 +66,9 @@ The first OTA is chopped every cycle, at its input, at its folding nodes and at 
 
 Slices 1 to 3 turn off by opening their bias gates from the shared lines (ib1, vbn, vctrl) and pulling them to the rails, so the lines that set slice 0's current move by a few millivolts when they switch. An off slice holds its choppers still and pulls every internal node to a rail, and none of its devices has zero gate drive with the output across it.
 
-Each clock edge ends the running phase, whose early line falls one gate after the edge and its late line two gates later. phi1 and phi1e rise 4.6 ns after the rising clock at tt, because PMOS switches pull the delay nodes up with the clock. phi2 and phi2e rise two RC units after the falling clock (53 kOhm into 0.1 pF, then 15 kOhm into 0.1 pF), 12.7 ns at tt, which is the comparator's decision window. The phases keep a gap of 1.34 to 5.80 ns at every corner (clockgen_phases).
+Each clock edge ends the running phase, whose early line falls one gate after the edge and its late line two gates later. phi1e rises 4.0 ns and phi1 4.8 ns after the rising clock at tt, because PMOS switches pull the delay nodes up with the clock. phi2 and phi2e rise two RC units after the falling clock (53 kOhm into 0.1 pF, then 15 kOhm into 0.1 pF), 12.8 ns at tt, which is the comparator's decision window. The phases keep a gap of 1.34 to 5.80 ns at every corner (clockgen_phases).
 
-The comparator decides after the falling clock. The summer samples u, v1 and v2 on the early phase phi1e, which falls with the clock in one gate, and the strobe follows a chain of eleven inverters off the clock, so the summer is frozen 0.14 to 0.36 ns before the StrongARM evaluates. The StrongARM regenerates with a time constant of 130 to 270 ps and decides 0.2 mV within 2.7 to 6.1 ns (comparator_decide) against windows of 8.2 to 19.2 ns from the strobe to the rise of phi2 (clockgen_phases). Its SR latch is set and reset by the difference of the two outputs, so it holds while both rise together. A wider top-plate reset switch on the summer's plus side leaves 1.4 to 2.2 mV of imbalance, which settles an exact tie at 0 FS the same way every time.
+The comparator decides after the falling clock. The summer samples u, v1 and v2 on the early phase phi1e, which falls with the clock in one gate, and the strobe follows a chain of eleven inverters off the clock, so the summer is frozen 0.14 to 0.36 ns before the StrongARM evaluates. The StrongARM regenerates with a time constant of 130 to 270 ps and decides 0.2 mV within 2.7 to 6.1 ns (comparator_decide) against windows of 8.2 to 19.2 ns from the strobe to the rise of phi2 (clockgen_phases). Its SR latch is set and reset by the difference of the two outputs, so it holds while both rise together. A wider top-plate reset switch on the summer's plus side leaves 1.4 to 2.2 mV of imbalance, which settles an exact tie at 0 FS the same way every time. The clock and comparator figures of this section come from clockgen_phases and comparator_decide on the schematic at tt, slow_cold and fast_hot (`signoff sim benches/design.toml`, outside CI, run on commit 90fafe6).
 
 `pd` powers the bias, slices and comparator down at once and clears the logic asynchronously. Release is synchronous, and the control waits 16 cycles for the bias before cycle 0. The logic's `phase_en` stops the clock phases in power-down and during the wait, with every phase in its clock-low state and the strobe off, and starts them with cycle 0. It changes on the falling clock, so the gated clock has no short pulse. The first valid code comes 168 to 169 clock cycles after `pd` falls.
 
@@ -98,7 +98,7 @@ The converter decks model the pins as the chip sees them: 1.5 pF of pad and ESD 
 
 ## Model
 
-model/converter_model.py runs the loop cycle by cycle on top of the ideal loop (model/ideal_loop.py): finite-gain integrators with the summing-node parasitic, with four slices for cycles 2 to 75 and one slice for cycles 76 to 149, linear settling over half a clock period from each loop's crossover, the capacitor ratios with the capacitors in parallel (the extracted core's for Cs1 and Ci1), the comparator's trip point, and the first integrator's thermal noise per phase as seeded random draws. scripts/model_blocks.py makes its block runs at the corner through the corner's header and netlist (ota1_loop, ota2_loop, noise, comparator_decide and one cap_cmim unit) and derives every parameter from them. The model bench converts a -6 dBFS sine at 998.53 Hz (409 cycles in 4,096 codes at 10 kS/s, the input moving during each conversion) and computes the SNDR over the band up to half the code rate with a rectangular window on the coherent record, noise seed 20240. It gives 73.2 dB at tt, 73.3 dB at slow_cold and 72.8 dB at fast_hot (clean-clone CI run of commit 90fafe6) against 75.0 dB for the ideal loop. No block bench gives a slew rate yet, so the model settles linearly. Its DC codes at 0 and ±0.7 FS are the ideal 0 and ±7718 at every corner, with the parameters of that run and with its own tt parameter case (tests/cases/model_parameters_tt.json), so it has no term for the drawn core's offset and misses the agreement row (Results).
+model/converter_model.py runs the loop cycle by cycle on top of the ideal loop (model/ideal_loop.py): finite-gain integrators with the summing-node parasitic, with four slices for cycles 2 to 75 and one slice for cycles 76 to 149, linear settling over half a clock period from each loop's crossover, the capacitor ratios with the capacitors in parallel (the extracted core's for Cs1 and Ci1), the comparator's trip point, and the first integrator's thermal noise per phase as seeded random draws. scripts/model_blocks.py makes its block runs at the corner through the corner's header and netlist (ota1_loop, ota2_loop, noise, comparator_decide and one cap_cmim unit) and derives every parameter from them. The model bench converts a -6 dBFS sine at 998.53 Hz (409 cycles in 4,096 codes at 10 kS/s, the input moving during each conversion) and computes the SNDR over the band up to half the code rate with a rectangular window on the coherent record, noise seed 20240. It gives 73.2 dB at tt, 73.3 dB at slow_cold and 72.8 dB at fast_hot (clean-clone CI run of commit 90fafe6) against 75.0 dB for the ideal loop. No block bench gives a slew rate yet, so the model settles linearly. Its DC codes at 0 and ±0.7 FS are the ideal 0 and ±7718 at every corner, with the parameters of that run and with its own tt parameter case (tests/cases/model_parameters_tt.json).
 
 ## Layout
 
@@ -164,14 +164,15 @@ A converter run's cost is its Newton iterations times the cost of evaluating eve
 
 | Run | Newton iterations | Time points | Seconds | Conditions |
 |---|---|---|---|---|
-| Conversion at tt, +0.7 FS | 245,475 | 78,495 | 747 (analysis, elapsed) | clean-clone CI run of commit 7ff308e, beside seven other conversions on 8 cores |
-| The 15 conversions of that CI | 3,783,336 | 1,195,223 | | the same run; the largest, slow_cold at 0 FS, 265,265 |
-| Whole `bash .ci/run` | | | 1,529 (25 minutes, wall) | clean-clone CI run of commit 7ff308e on 8 cores, alone |
+| Conversion at tt, +0.7 FS | 245,840 | 77,985 | 863 (analysis, elapsed) | clean-clone CI run of commit 90fafe6 (extracted core), side by side with the other conversions of that run on 8 cores |
+| The 15 conversions of that CI | 3,790,545 | 1,189,482 | | the same run; the largest, slow_cold at 0 FS, 267,350 |
+| Whole `bash .ci/run` | | | 2,009 (33.5 minutes, wall) | the same run, on 8 cores |
+| Conversion at tt, +0.7 FS, schematic core | 245,475 | 78,495 | 747 (analysis, elapsed) | clean-clone CI run of commit 7ff308e, before the core was drawn |
 | Conversion at tt, +0.7 FS, without the corners and with a 20 ns ceiling | 198,299 | 55,193 | 556 (CPU, time(1)) | decks of commit ae8c66b, run by hand beside six other one-thread runs on 8 cores; not kept, because such decks stopped (design failures document) |
 | Conversion at tt, +0.7 FS, the design before this one, power-down start | 314,064 | 95,758 | 781 (analysis, elapsed) | decks of this bench on the design of commit 820339d, run by hand beside other runs |
 | Conversion at tt, +0.7 FS, the design before this one | 306,900 | 93,507 | 2,393 (analysis, elapsed) | clean-clone CI run of commit 55fdfe6, eight conversion decks side by side |
 
-The clock source's corners and the 5 ns ceiling hold the cost above the budget. Without the corners and with a 20 ns ceiling the same structure took 198,299 iterations at tt, +0.7 FS (row above), but mismatch sample 3 then stopped in the comparator's decision and a conversion at slow_cold stopped in phi2 (design failures document, sixth pass on the converter). A conversion cycle takes about 420 accepted time points at tt, +0.7 FS: one burst of solver steps at each clock edge, one at the other phase's rise, the corners while the comparator decides and the 5 ns steps of the quiet stretches. The 22 cycles of power-down and of the wait for the bias take 4,147 points in all, because the phases stop there. A 2-core machine needs about 1.8 million iterations for one CI's conversions (120,000 a conversion) to land within CI's cut, which this design does not meet.
+The clock source's corners and the 5 ns ceiling hold the cost above the budget. Without the corners and with a 20 ns ceiling the same structure took 198,299 iterations at tt, +0.7 FS (row above), but mismatch sample 3 then stopped in the comparator's decision and a conversion at slow_cold stopped in phi2 (design failures document, sixth pass on the converter). On the schematic core (commit 7ff308e) a conversion cycle took about 420 accepted time points at tt, +0.7 FS: one burst of solver steps at each clock edge, one at the other phase's rise, the corners while the comparator decides and the 5 ns steps of the quiet stretches. The 22 cycles of power-down and of the wait for the bias took 4,147 points in all, because the phases stop there. A 2-core machine needs about 1.8 million iterations for one CI's conversions (120,000 a conversion) to land within CI's cut, which this design does not meet.
 
 ## Open items
 
